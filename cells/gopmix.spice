@@ -1,0 +1,29 @@
+.include cal_sar.spice
+
+.subckt gopmix vdd vss ibias rfp rfn lo clk en ifp ifn done
+
+xbias vdd vss ibias vtail vbp bias
+xcore vdd vss rfp rfn lop lon vtail vbp ifp ifn gilbert_core
+xload vdd vss ifp ifn gilbert_load
+xlo vdd vss lo lop lon lo_buffer
+xdac vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
+xcomparator vdd vss vtail busy ifp ifn strobe decision comparator
+xsar vdd vss clk en lop decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
+
+* estimated wire loads, about 0.15 fF/um of Metal2 over field
+cwire_lop lop vss 15f
+cwire_lon lon vss 15f
+cwire_ifp ifp vss 30f
+cwire_ifn ifn vss 30f
+cwire_vtail vtail vss 25f
+cwire_vbp vbp vss 25f
+cwire_strobe strobe vss 15f
+cwire_busy busy vss 15f
+cwire_decision decision vss 15f
+cwire_t0 t0 vss 15f
+cwire_t1 t1 vss 15f
+cwire_t2 t2 vss 15f
+cwire_t3 t3 vss 15f
+cwire_t4 t4 vss 15f
+cwire_t5 t5 vss 15f
+.ends
