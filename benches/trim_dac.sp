@@ -1,0 +1,89 @@
+trim_dac step and polarity of every bit
+
+.param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
+.param window = 2u
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference diode standing in for the bias cell
+ibias vbp 0 1u
+xref vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u
+
+* bit k is set alone in window k+1, window 0 has every bit clear
+vs0 s0 0 pulse(0 {vdd} {1*window} 2n 2n {window} 100)
+vs1 s1 0 pulse(0 {vdd} {2*window} 2n 2n {window} 100)
+vs2 s2 0 pulse(0 {vdd} {3*window} 2n 2n {window} 100)
+vs3 s3 0 pulse(0 {vdd} {4*window} 2n 2n {window} 100)
+vs4 s4 0 pulse(0 {vdd} {5*window} 2n 2n {window} 100)
+vs5 s5 0 pulse(0 {vdd} {6*window} 2n 2n {window} 100)
+xd0 t0 s0 vdd vss sg13g2_buf_1
+xd1 t1 s1 vdd vss sg13g2_buf_1
+xd2 t2 s2 vdd vss sg13g2_buf_1
+xd3 t3 s3 vdd vss sg13g2_buf_1
+xd4 t4 s4 vdd vss sg13g2_buf_1
+xd5 t5 s5 vdd vss sg13g2_buf_1
+
+* outputs held at the IF common mode of the corner
+vifp ifp 0 {vcm}
+vifn ifn 0 {vcm}
+
+xdut vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
+
+.tran 10n {7*window}
+
+.control
+save i(vifp) i(vifn)
+run
+
+let window = 2u
+let settle = 0.9
+meas tran n_clear find i(vifn) at=1.8u
+meas tran p_clear find i(vifp) at=1.8u
+let sign = vector(6)
+let step = vector(6)
+let bit = 0
+while bit lt 6
+  let at = (bit + 1 + settle) * window
+  meas tran n_set find i(vifn) at=$&at
+  meas tran p_set find i(vifp) at=$&at
+  let step[bit] = abs(n_set - n_clear) * 1e9
+  let sign[bit] = 2 * (n_set gt n_clear) - 1
+  if bit = 0
+    let lsb = (n_set - n_clear - (p_set - p_clear)) * 45e3 * 1e3
+  end
+  if bit = 5
+    let total = (n_set + p_set) * 1e6
+  end
+  let bit = bit + 1
+end
+let bit0_sign = sign[0]
+echo "bit0_sign = $&bit0_sign"
+let bit0_step_na = step[0]
+echo "bit0_step_na = $&bit0_step_na"
+let bit1_sign = sign[1]
+echo "bit1_sign = $&bit1_sign"
+let bit1_step_na = step[1]
+echo "bit1_step_na = $&bit1_step_na"
+let bit2_sign = sign[2]
+echo "bit2_sign = $&bit2_sign"
+let bit2_step_na = step[2]
+echo "bit2_step_na = $&bit2_step_na"
+let bit3_sign = sign[3]
+echo "bit3_sign = $&bit3_sign"
+let bit3_step_na = step[3]
+echo "bit3_step_na = $&bit3_step_na"
+let bit4_sign = sign[4]
+echo "bit4_sign = $&bit4_sign"
+let bit4_step_na = step[4]
+echo "bit4_step_na = $&bit4_step_na"
+let bit5_sign = sign[5]
+echo "bit5_sign = $&bit5_sign"
+let bit5_step_na = step[5]
+echo "bit5_step_na = $&bit5_step_na"
+let lsb_mv = abs(lsb)
+let total_ua = abs(total)
+echo "lsb_mv = $&lsb_mv"
+echo "total_ua = $&total_ua"
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt lo_buffer vdd vss lo lop lon
+
+* input inverter
+* near minimum, the 1 kOhm source sees about 2 fF
+xi0p a lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi0n a lo vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* splitter
+* The transmission gate passes a with about the delay of the inverter, so b1
+* and b2 switch together in antiphase.
+xi1p b1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi1n b1 a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtgn a vdd b2 vss sg13_lv_nmos w=0.3u l=0.13u
+xtgp a vss b2 vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* weak keeper pair, pulls b1 and b2 into antiphase
+xkp1 b2 b1 vdd vdd sg13_lv_pmos w=0.15u l=0.26u
+xkn1 b2 b1 vss vss sg13_lv_nmos w=0.15u l=0.26u
+xkp2 b1 b2 vdd vdd sg13_lv_pmos w=0.15u l=0.26u
+xkn2 b1 b2 vss vss sg13_lv_nmos w=0.15u l=0.26u
+
+* equal chains
+* near minimum, each drives one output gate
+xc1p c1 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc1n c1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc2p c2 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc2n c2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* The output stages rise fast and fall slowly into the quad gates, so lop and
+* lon cross near 0.72 vdd on both edges and all four quad devices conduct.
+* pull-up to vdd/2 in about 0.3 ns, pull-down in about 0.7 ns, 60 fF each
+xo1p lop c1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xo1n lop c1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xo2p lon c2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xo2n lon c2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
