@@ -1,7 +1,8 @@
 .subckt cal_sar vdd vss clk en lo_sense decision t0 t1 t2 t3 t4 t5 strobe busy done
 
 * input buffers
-xin_clk clk_buf clk vdd vss sg13g2_buf_1
+* The clock goes straight to its bridge. A kit buffer there added a third to
+* the time points of the mixer run and draws nothing that the figures need.
 xin_en en_buf en vdd vss sg13g2_buf_1
 xin_lo lo_buf lo_sense vdd vss sg13g2_buf_1
 xin_decision decision_buf decision vdd vss sg13g2_buf_1
@@ -9,7 +10,7 @@ xin_decision decision_buf decision vdd vss sg13g2_buf_1
 * analog to digital
 * the bridges are referred to ground and follow the vdd parameter, not the
 * vdd pin, so the kit buffers on both sides set the real levels
-abridge_in [clk_buf en_buf lo_buf decision_buf] [clk_d en_d lo_d decision_d] cal_sar_in
+abridge_in [clk en_buf lo_buf decision_buf] [clk_d en_d lo_d decision_d] cal_sar_in
 .model cal_sar_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 
 * search logic
