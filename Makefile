@@ -3,7 +3,7 @@ SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all test sim mc noise gmid sizes benches layout extract model datasheet clean
+.PHONY: all test sim mc noise gmid sizes benches plots layout extract model datasheet clean
 
 all: cosim test
 
@@ -38,3 +38,7 @@ layout extract model datasheet:
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) -m gopmix.plots build/signoff/gopmix/spec/mixer/tt/mixer.dat \
+	  --label "schematic, tt, nominal matching" --out doc/figures

@@ -4,6 +4,9 @@
 xdiode ibias vtail vss vss sg13_lv_nmos w=4u l=4u ng=1
 * 11 kohm carries no dc current, so vtail equals the diode drain and is filtered
 xrfilter ibias vtail vss rhigh w=0.5u l=3.3u b=0
+* 96 fF on the input node, which the bench current alone left at a time
+* constant of tens of ps, too stiff for the mixer transient to converge
+xcbias ibias vss cap_cmim w=8u l=8u
 
 * pmos reference for vbp
 * copy is 3.3u wide because at 0.75 V drain it gives 1.22 uA with the full 4u

@@ -10,13 +10,28 @@ xdac vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 xcomparator vdd vss vtail busy ifp ifn strobe decision comparator
 xsar vdd vss clk en lop decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
 
-* estimated wire loads, about 0.15 fF/um of Metal2 over field
+* estimated wire loads, 0.15 fF per um of Metal2 over field
+* inputs from the chip's generators, about 300 um to their first gate
+cwire_lo lo vss 50f
+cwire_clk clk vss 50f
+cwire_en en vss 20f
+cwire_ibias ibias vss 30f
+cwire_rfp rfp vss 20f
+cwire_rfn rfn vss 20f
+
+* lo buffer to the quad gates, 100 um
 cwire_lop lop vss 15f
 cwire_lon lon vss 15f
+
+* if outputs across core, load, dac and comparator, 200 um
 cwire_ifp ifp vss 30f
 cwire_ifn ifn vss 30f
+
+* bias lines to the core, dac and comparator, 170 um
 cwire_vtail vtail vss 25f
 cwire_vbp vbp vss 25f
+
+* logic to the analog blocks, 100 um each
 cwire_strobe strobe vss 15f
 cwire_busy busy vss 15f
 cwire_decision decision vss 15f

@@ -59,8 +59,9 @@ def simulate(kind, corner, vds=0.3):
         raw = BUILD / f"{kind}_{corner}_l{length:g}.dat"
         deck = DECK.format(process=process, temp=temp, vds=sign * vds, kind=kind, width=WIDTH_UM, length=length,
                            start=0, stop=sign * 1.2, step=sign * 0.005, out=raw.name)
-        (BUILD / "sweep.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=BUILD, capture_output=True, text=True,
+        sweep = BUILD / f"{kind}_{corner}_l{length:g}.sp"
+        sweep.write_text(deck)
+        done = subprocess.run(["ngspice", "-b", sweep.name], cwd=BUILD, capture_output=True, text=True,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
         if done.returncode or not raw.exists():
             raise RuntimeError(f"ngspice failed for {kind} {corner} L={length}: {done.stdout[-2000:]}{done.stderr[-2000:]}")

@@ -1,0 +1,186 @@
+Design notes
+============
+
+These notes keep the design failures met while the first complete circuit was built, each with its cause and fix, and the runs that the design relies on. Every figure here is from the hand-written schematics, simulated in ngspice with the kit's models through ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``, at nominal matching unless a seed is named. Mismatch figures marked as estimates come from the kit's Pelgrom coefficients (3.9 mV um for sg13_lv NMOS, 2.2 mV um for PMOS) and not from a simulation.
+
+Sizing
+------
+
+``sizing/gmid.py`` sweeps a 10 um sg13_lv NMOS and PMOS at seven lengths (0.13 to 8 um) at each corner, with the drain 0.3 V from the source, and keeps drain current, gm, gds, threshold, gate capacitance and noise densities per um of width. At L = 1 um and tt the weak-inversion plateau of gm/ID is 31.5 /V, so the slope factor is 1.23. ``sizing/core.py`` and ``sizing/periphery.py`` size every device from these tables and print each size with its gm/ID, current and reason. The degenerated gain is taken as (2/pi) gm R_L / (1 + n gm Rs), with gm at the real inversion level of the pair (gm/ID 29 at tt, 92% of the plateau).
+
+Design failures
+---------------
+
+Input pair loaded by the quad
+   The first core (degeneration 541 Ohm, quad w=0.82u, bleed of 3.6 reference widths, 45.5 kOhm loads) gave 13.87 dB at tt against 15.0 dB from the sizing. An AC run with the LO held showed 8.1 V/V against 9.9 V/V. The input pair's drain conductance (intrinsic gain about 28 at L = 1 um) works into the 22 kOhm of the quad's source node. The degeneration was cut to n gm Rs = 0.08 (281 Ohm), the quad was widened to 1.2u and the bleed raised to four reference widths with 48 kOhm loads. The core bench then gave 14.73 dB at tt.
+
+Tail and bias copies above their ratio
+   Copies of the 4u/4u vtail diode carry about 20 to 50% more than their width ratio, because their drains sit 0.2 to 0.4 V above the diode's. The 16-finger tail gave 17.3 uA and now has 15 fingers (16.3 uA). The bias copy that feeds the PMOS reference gave 1.22 uA and is now 3.3u wide. The comparator's preamplifier tail draws 3.0 uA against 2 uA for the same reason, which the supply figure includes.
+
+Resistor below the PCell minimum
+   The degeneration resistors were first sized with l=0.62u, below the rhigh minimum of 0.96u. They are now w=6u l=1.11u.
+
+Wide single-finger PMOS off the tables
+   A PMOS of w=40u in one finger simulated with a source-gate voltage 0.12 V above the tables, which are built from 10 um devices. The comparator's preamplifier pair fell into triode with a gain of 1. Every finger is now at most 10 um wide.
+
+Decision memory in the comparator
+   The NAND latch was driven directly by the StrongARM outputs, and its input capacitance depends on its state. The side that lost the previous decision was always the lighter one, so every decision at 0.1 mV repeated the previous one. Two matched inverters per side now isolate the latch.
+
+Comparator kickback
+   StrongARM inputs of 4 um2 kicked the comparator inputs by 4 mV at tt and 9 mV at ff, because the kick drove the preamplifier's pair out of saturation and its gate capacitance then coupled into the IF nodes. The StrongARM inputs are back at 1 um2, where the kick is 0.6 mV at tt and 1.8 mV at ff.
+
+Decision glitch at ff
+   At ff a slow ramp showed decision falling at +0.54 mV. On a small input both StrongARM outputs dip to about 0.5 V before one recovers, both first inverters switched, and the NAND latch saw both inputs low for about 0.1 ns. A doubled preamplifier tail was tried first and did not help. It was kept because it halves the gain resistor for the same gain. The first inverters now switch near 0.4 V, and the ramp points at ff moved to +0.032 and -0.024 mV.
+
+DAC unit current
+   A stack of six 0.3u/4u PMOS gave 8.36 nA per unit against 6.25 nA from the width ratio, because narrow devices conduct more per um than the 8 um reference. Eight devices give 6.27 nA. The sizing script carries this measured factor of 1.34.
+
+LO edges lost in the synchroniser reset
+   With 5 LO rising edges required before the search, an en edge that fell on a falling clock edge gave 225 clock periods to done (42.19 us). The first LO rise after release arrived while the synchroniser was still in reset. The search now waits for 4 rising edges, which always arrive inside the 32-clock wait, and a sweep of the en edge in Icarus gave 223 to 224 clock periods.
+
+Mixer run stopped at ss
+   With gear integration and reltol=1e-4 the mixer run at ss stopped at 46 us with "timestep too small" on the node ibias, just after done. The same run with the trapezoidal default completed at ss, tt and ff, and with fewer time points (46,900 against 61,800 at tt). Gear with rshunt=1e12 also completed, but was slower. The configuration uses the default integration with reltol=1e-4. A run with reltol=1e-3 stopped at 36 us at tt with the same message.
+
+Mismatch runs stopped at LO edges
+   In the first full sign-off run, 2 of the 60 mismatch runs (tt seed 8 and ss seed 15) stopped with "timestep too small" at an LO edge (27.0 us and 34.0 us), naming the node ibias or no node. Further tries of ss seed 15 stopped at other LO edges on the nodes lo and rfp. The nodes named had only a few fF on them behind the bench's 1 kOhm and 10 kOhm sources and the ideal bench current, which gave time constants of ps to tens of ps. Neither minbreak=1e-12, nor itl4=100, nor gear integration with rshunt=1e12 mended both runs. The fix is physical: the bias cell has 96 fF of cap_cmim on its input node, and the top level carries the estimated wire loads of its input nets (50 fF on lo and clk, 30 fF on ibias, 20 fF on en, rfp and rfn). Seeds 1 to 8 at tt, seed 8 among them, then completed with this netlist, and ss seed 15 completed with the same fix less the loads on rfp and rfn.
+
+Clock buffer cost
+   The kit buffer on cal_sar's clock input switched at every clock edge and added a third of the time points of the mixer run (46,900 against 31,000 at ss). The clock now goes straight to its input bridge. The logic's clock tree draws nothing in the co-simulation in either form.
+
+Tool traps
+   In a ``.control`` block, ``>`` in a ``let`` line is read as an output redirection and writes a file, so the benches compare with ``gt`` and ``lt``. A vector made by ``let`` belongs to the plot of its run and is gone after a reset. Verilator's -Wall rejects a non-blocking assignment in ``always_latch`` (COMBDLY), so the clock gate's latch uses a blocking one. vlnggen names its library after a .v source and leaves the name empty for .sv sources, so the make rule renames it.
+
+Block results
+-------------
+
+The design benches below are not rows of the specification. Each was run once at each corner on the schematic, with ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``. Their mismatch runs have not been made.
+
+.. list-table:: core (bias, gilbert_core and gilbert_load with a bench LO, 10 us window)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Target
+   * - conv_gain_db
+     - 14.73
+     - 18.66
+     - 10.55
+     - 14.5 at tt, 9.5 at ff
+   * - supply_ua
+     - 18.2
+     - 16.9
+     - 19.2
+     -
+   * - if_cm_v
+     - 0.993
+     - 0.794
+     - 1.179
+     -
+   * - tail_v_cm600 (tail drain at vcm_in 0.6 V)
+     - 0.386
+     - 0.294
+     - 0.473
+     - 0.2, 0.12, 0.3
+   * - quad_vds_min_v
+     - 0.177
+     - 0.114
+     - 0.216
+     - 0.25, 0.10, 0.2
+   * - pair_vds_min_v
+     - 0.224
+     - 0.147
+     - 0.303
+     -
+
+The quad margin at tt (0.177 V) is below the plan's 0.25 V, because the quad was widened to lower the impedance of its source nodes. The quad is still saturated there. At ff with the supply at 1.08 V (``--at vdd=1.08``) the gain is 10.04 dB and the input pair's margin falls to 0.098 V.
+
+.. list-table:: load_ac (gilbert_load with 2 pF per side) and rhigh_noise
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - r_load_kohm
+     - 48.1
+     - 69.9
+     - 31.6
+   * - pole_khz
+     - 378.6
+     - 242.1
+     - 624.4
+   * - loss_100k_db
+     - 0.29
+     - 0.68
+     - 0.11
+   * - noise_ratio (rhigh .noise against 4kTR)
+     - 1.000
+     - 1.000
+     - 1.000
+
+The rhigh resistors make their full thermal noise in ngspice's .noise, so the noise bench can rely on them.
+
+.. list-table:: lo_buffer (60 fF per output), trim_dac and comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cross_rise_v, cross_fall_v
+     - 0.877, 0.859
+     - 0.796, 0.784
+     - 0.978, 0.961
+   * - skew_ns
+     - 0.131
+     - 0.093
+     - 0.068
+   * - lo_buffer supply_ua
+     - 0.19
+     - 0.17
+     - 0.24
+   * - bit0_step_na ... bit5_step_na
+     - 6.27 ... 200.7
+     - 5.47 ... 175.1
+     - 6.93 ... 220.8
+   * - sign of every bit
+     - +1
+     - +1
+     - +1
+   * - lsb_mv at 45 kOhm
+     - 0.564
+     - 0.493
+     - 0.624
+   * - preamp_gain
+     - 19.6
+     - 26.8
+     - 13.6
+   * - decision_ns at 0.1 mV
+     - 0.93
+     - 1.42
+     - 0.79
+   * - comparator offset_mv (nominal)
+     - 0.008
+     - 0.008
+     - 0.004
+   * - kick_mv
+     - 0.61
+     - 0.26
+     - 1.81
+   * - idle_ua, busy_ua
+     - 0.002, 3.01
+     - 0.001, 2.93
+     - 0.024, 3.06
+
+A set bit raises the current into ifn at every corner, as the search's sign convention needs. lop and lon cross above 0.7 vdd on both edges. The comparator's offset sigma is estimated at 0.51, 0.48 and 0.57 mV at the IF common mode of tt, ss and ff, within the 0.6 mV budget but close at ff. The DAC's sigma at code 100000 is estimated at 0.03 mV at the output. The load's mismatch is estimated at 0.62% sigma, 1.3 mV at the output at tt and 1.8 mV at ss.
+
+The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns.
+
+The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the free clock after done. From the kit's typical Liberty this is estimated at about 1.4 uA, over the 0.5 uA line of the budget and well inside the 36 uA limit. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it.
+
+Run time
+--------
+
+One mixer run at ss took 100 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``), within the 3 min that the CI budget allows for each of its 63 runs. The run saves only the five nodes that the measurement reads.

@@ -1,0 +1,72 @@
+# Gopmix
+
+Gopmix is a micropower double-balanced Gilbert-cell downconversion mixer for an impedance-sensor chip on IHP SG13G2. It mixes a 1.1 MHz sensor carrier with a 1 MHz LO down to a 100 kHz IF, with at least 8 dB of conversion gain in 36 uA. A start-up calibration nulls the output offset with a 6-bit trim DAC, while the LO runs and the carrier is muted.
+
+The input pair runs in weak inversion with rhigh degeneration. A quad driven rail to rail commutates its current into two rhigh loads, and a cap_cmim across the loads sets the IF pole near 380 kHz. The quad's cross-coupled drains cancel the LO and the carrier at the output. PMOS bleed sources at the quad's source nodes carry part of the pair current, so the loads can be large without running out of headroom at the cold corner.
+
+```
+ ibias --> bias --vtail, vbp-----------------+
+                                             v
+ rfp, rfn --10 kOhm each--> gilbert_core --ifp, ifn--> gilbert_load --> ifp, ifn (2 pF each)
+                              ^                           ^       |
+ lo --> lo_buffer --lop, lon--+          trim_dac --------+       +--> comparator <-- strobe, busy
+                              |             ^ trim[5:0]                   | decision
+ clk, en --> cal_sar <-- lop -+-------------+-----------------------------+--> done
+```
+
+Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the kit's rhigh and cap_cmim, sized in Python from simulated gm/ID tables. The calibration logic is synthesisable SystemVerilog, co-simulated in ngspice through d_cosim and Verilator. Its outputs reach the analog blocks through kit buffer cells.
+
+## Results
+
+All figures come from one run of `signoff run signoff/gopmix.toml`, the whole mixer simulated in ngspice from the schematics (not from an extracted layout), with the calibration logic running. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
+
+RESULTS_TABLE
+
+Conversion gain and LO rejection are required on the extracted core. The core is not drawn yet, so both rows are met on the schematic only and the layout stands in the pending list. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
+
+![Differential output over the whole mixer run](doc/figures/mixer_transient.png)
+
+![Spectrum of the IF output over the coherent window](doc/figures/mixer_spectrum.png)
+
+The plots are made by `make plots` from the mixer run at tt of the same sign-off run. Shaded are the untrimmed window, the trimmed window and the 10 us window coherent with 100 kHz, 1 MHz and 1.1 MHz.
+
+## Blocks
+
+| Cell | Ports | Contents |
+|---|---|---|
+| bias | vdd vss ibias vtail vbp | NMOS diode on the 1 uA bench current (vtail), PMOS reference (vbp) |
+| gilbert_core | vdd vss rfp rfn lop lon vtail vbp ifp ifn | 16 uA tail, rhigh degeneration, weak-inversion input pair, quad, PMOS bleed |
+| gilbert_load | vdd vss ifp ifn | 48 kOhm rhigh loads, 3.35 pF cap_cmim across the outputs |
+| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay, crossing near 0.72 vdd on both edges |
+| trim_dac | vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn | binary PMOS unit sources of 6.3 nA, a set bit steers into ifn |
+| comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (on while busy), StrongARM latch, NAND latch |
+| cal_sar | clk en lo_sense decision trim[5:0] strobe busy done | successive approximation with 16-strobe majority votes, clock gated by done |
+| gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated wire loads |
+
+The subcircuits are in `cells/`, the logic in `rtl/`, the sizing scripts in `sizing/` and the benches in `benches/`. The calibration sequence, the register map and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
+
+## Calibration
+
+While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and for 4 LO periods seen through a synchroniser. Each of the six bits then gets 16 clocks of settling and 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 224 clocks (42 us) after en, and the sequencer's clock is then gated. If the LO stops for 4 us, done falls and the search runs again once the LO returns.
+
+## Use
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off tool of the workplace. Only a verdict of SIGNOFF PASS, the last line that `signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | Does |
+|---|---|
+| `make test` | the tests of the measurement code |
+| `make sim CORNER=ss` | the whole mixer at one corner (tt by default): calibration, then the FFT of the IF output |
+| `make mc SEEDS=20` | the mixer over fixed mismatch seeds, with the offset before and after calibration |
+| `make noise CORNER=tt` | the input-referred noise estimate |
+| `make benches CORNER=tt` | the design benches of the blocks |
+| `make gmid`, `make sizes` | the gm/ID tables and the sizes that they give |
+| `make cosim` | the Verilator library of cal_sar for d_cosim |
+| `make plots` | the two figures above, from the last sign-off run at tt |
+| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet: each stops with a message |
+
+`bash .ci/run` installs the Python packages in `build/venv`, builds the logic library from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list.
+
+## Not built yet
+
+The drawn and extracted core, the project's own script for the latch-up rule LU.b and the wide-metal spacing, the Verilog-A model, the Icarus logic bench and reset test, the stock flow of cal_sar, the datasheet and the four planted faults are not built. Each stands in `signoff/pending` with its reason, as do the block benches' corner and mismatch runs and the crossings outside the three corners.
