@@ -4,8 +4,8 @@
 xdiode ibias vtail vss vss sg13_lv_nmos w=4u l=4u ng=1
 * 11 kohm carries no dc current, so vtail equals the diode drain and is filtered
 xrfilter ibias vtail vss rhigh w=0.5u l=3.3u b=0
-* 96 fF on the input node, which the bench current alone left at a time
-* constant of tens of ps, too stiff for the mixer transient to converge
+* 96 fF decouple the input node, which otherwise has a few fF behind a
+* current source
 xcbias ibias vss cap_cmim w=8u l=8u
 
 * pmos reference for vbp

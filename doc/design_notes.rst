@@ -42,7 +42,10 @@ Mixer run stopped at ss
    With gear integration and reltol=1e-4 the mixer run at ss stopped at 46 us with "timestep too small" on the node ibias, just after done. The same run with the trapezoidal default completed at ss, tt and ff, and with fewer time points (46,900 against 61,800 at tt). Gear with rshunt=1e12 also completed, but was slower. The configuration uses the default integration with reltol=1e-4. A run with reltol=1e-3 stopped at 36 us at tt with the same message.
 
 Mismatch runs stopped at LO edges
-   In the first full sign-off run, 2 of the 60 mismatch runs (tt seed 8 and ss seed 15) stopped with "timestep too small" at an LO edge (27.0 us and 34.0 us), naming the node ibias or no node. Further tries of ss seed 15 stopped at other LO edges on the nodes lo and rfp. The nodes named had only a few fF on them behind the bench's 1 kOhm and 10 kOhm sources and the ideal bench current, which gave time constants of ps to tens of ps. Neither minbreak=1e-12, nor itl4=100, nor gear integration with rshunt=1e12 mended both runs. The fix is physical: the bias cell has 96 fF of cap_cmim on its input node, and the top level carries the estimated wire loads of its input nets (50 fF on lo and clk, 30 fF on ibias, 20 fF on en, rfp and rfn). Seeds 1 to 8 at tt, seed 8 among them, then completed with this netlist, and ss seed 15 completed with the same fix less the loads on rfp and rfn.
+   In the first full sign-off run, 2 of the 60 mismatch runs stopped with "timestep too small" at an LO edge, and in the second 8 of them and the ff run did. A run saved whole up to the stop showed the output of the strobe buffer and the internal gate nodes of the kit buffers' PSP devices alternating in sign from one time point to the next. That is the ringing of trapezoidal integration on nodes with time constants of ps. minbreak=1e-12 and itl4=100 did not help. Gear integration mended some runs but stopped others (ss at 46 us). A damped trapezoidal rule (xmu=0.4) completed the ff run and the failing tt and ss seeds. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
+
+Operating point of two ss seeds
+   Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.
 
 Clock buffer cost
    The kit buffer on cal_sar's clock input switched at every clock edge and added a third of the time points of the mixer run (46,900 against 31,000 at ss). The clock now goes straight to its input bridge. The logic's clock tree draws nothing in the co-simulation in either form.

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. No limit was eased.
 
-The last column says what has run so far. "Schematic, tt" means the first complete circuit at the typical corner, simulated from the hand-written netlists. Corner and mismatch runs of the design benches have not run yet.
+The last column says what has run so far. Every run named there simulated the hand-written schematics. The mismatch runs of the block benches and the crossings outside the three corners have not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The last column says what has run so far. "Schematic, tt" means the first comple
      - An NMOS StrongARM on the IF outputs (1.0 V common mode at tt, 1.19 V at ff) has a pre-latch gain near 1, so its latch mismatch reaches the input undivided (3 to 5 mV sigma at ff). The worst of 20 seeds then exceeds 8 mV, and each strobe pulls a common-mode dip from the IF nodes.
      - high
      - A weak-inversion preamplifier with a gain of 10 or more and input devices of at least 100 um2 sits ahead of the StrongARM, powered only while busy. Comparator offset budget 0.6 mV sigma at each corner's IF common mode.
-     - Comparator bench (input offset, decision time, kick). Run at tt on the schematic. The 20-seed runs at each corner have not run.
+     - Comparator bench at each corner's IF common mode (input offset, decision time at 0.1 mV, kick). Run at tt, ss and ff on the schematic at nominal matching. Its 20-seed runs have not run, so the 0.6 mV sigma is an estimate.
    * - R2
      - A signed offset or a negative supply current meets a lone maximum by its sign alone, so half the seeds of a trimmed offset fail and ngspice's supply current reads negative.
      - high
@@ -28,12 +28,12 @@ The last column says what has run so far. "Schematic, tt" means the first comple
      - With the quad held, the input pair's offset appears as DC (about 8 mV sigma at ss). A search started before the LO runs nulls that DC and leaves up to 18 mV behind once the LO starts.
      - high
      - cal_sar reads lop through a kit buffer and a synchroniser, starts the search only after 4 LO periods, and restarts with done low when the LO stops for 4 us.
-     - Logic design bench with the LO starting late and stopping. The Icarus logic bench and a transistor run at ss with the LO starting 10 us after en have not run.
+     - Logic design bench with the LO starting 10 us late (done waits for it) and with the LO stopping after done (done falls and the search runs again), at tt, ss and ff. The Icarus logic bench and a transistor run at ss with the LO starting late have not run.
    * - R4
      - Opposite strobes see opposite ripple, so the count is exactly 8 of 16 for any DC offset inside the smallest sampled ripple. Reading a tie as negative leaves a one-sided residual of that band plus one step.
      - medium
      - A tie ends the search at the trial code, which lies within the sampled ripple of zero.
-     - Tie case of the logic design bench. The Icarus sweep of DC offset from -20 to +20 mV has not run.
+     - Tie case of the logic design bench, and the offset rows of the mixer bench over 20 seeds at each corner. The Icarus sweep of DC offset from -20 to +20 mV has not run.
    * - R5
      - Separate offset and mixer runs over the same span would take about 27 min of the CI budget for offsets alone.
      - medium
@@ -43,7 +43,7 @@ The last column says what has run so far. "Schematic, tt" means the first comple
      - About 22 flip-flops at 16/3 MHz draw 3 to 4 uA after done, against a 0.5 uA line, and the co-simulated logic draws nothing, so the simulated supply reads low.
      - medium
      - done gates the sequencer's clock through a clock-gate cell. Only the LO watchdog stays on the free clock. The flow's power estimate is to be reported beside the simulated supply.
-     - Logic design bench. The flow's power report and a check that no sequencer flip-flop toggles after done have not run, because the flow is not built yet.
+     - The watchdog's current after done is estimated from the kit's Liberty at about 1.4 uA. The flow's power report and a check that no sequencer flip-flop toggles after done have not run, because the flow and the logic bench are not built yet.
    * - R7
      - A configuration of kind analog cannot include the locked limits of kind models, so the drawn core's DRC, LVS and row would have nowhere to run.
      - medium
@@ -58,22 +58,22 @@ The last column says what has run so far. "Schematic, tt" means the first comple
      - In weak inversion the source transconductance is n times gm, and gm/ID at a real inversion level is about 0.92 of the weak-inversion limit. Sizing without both leaves under 1 dB of margin at ff.
      - medium
      - Sizes come from simulated gm/ID tables at the real inversion level, with the slope factor in the degeneration term, and the typical gain target is 14.5 dB.
-     - Conversion gain of the mixer bench at every corner. The crossing at ff, hot and low supply has not run.
+     - Conversion gain of the mixer bench at every corner in the sign-off run. The core bench at ff with the supply at 1.08 V gave 10.04 dB. The mixer at that crossing has not run.
    * - R10
      - One extra inverter for lon makes lop and lon cross high on one edge and low on the next, which opens a gap with all four quad devices off on every other edge.
      - medium
      - The LO buffer splits the LO through two paths of equal delay.
-     - LO buffer bench (both crossing levels and the skew). Run at tt on the schematic.
+     - LO buffer bench (both crossing levels and the skew). Run at tt, ss and ff on the schematic: both edges cross above 0.71 vdd.
    * - R11
      - A PMOS source raises the node that it feeds, so keeping a bit on a positive vote converges only when a set bit steers into ifn.
      - medium
      - A set bit steers its current into ifn, and a cleared bit into ifp.
-     - DAC bench (sign and step of each bit). Run at tt on the schematic.
+     - DAC bench (sign and step of each bit). Run at tt, ss and ff on the schematic: every bit raises the current into ifn.
    * - R12
      - An IF pole of 220 kHz at ss loses 0.82 dB at 100 kHz, over the plan's own 0.8 dB line.
      - low
      - The pole is placed at 370 kHz at tt, and at least 230 kHz at ss.
-     - AC run of gilbert_load with the 2 pF loads at tt and ss.
+     - AC run of gilbert_load with the 2 pF loads. Run at tt, ss and ff on the schematic: 379, 242 and 624 kHz, 0.68 dB of loss at 100 kHz at ss.
    * - S1
      - The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be measured by a script of the project's own, beside the kit's deck. The plan relies on the deck alone, so an N+ area 22 um from its nearest substrate tie, or a 0.5 um Metal2 line 0.21 um from its neighbour over a 5 um run, would ship unseen if the deck or its options missed either rule.
      - medium
