@@ -33,7 +33,7 @@ xdut vdd 0 ibias rfp rfn lo clk en ifp ifn done gopmix
 cloadp ifp 0 2p
 cloadn ifn 0 2p
 
-.tran 5n {t_stop} 0 20n
+.tran 5n {t_stop} 0 5n
 
 .control
 save v(ifp) v(ifn) v(en) v(done) vdd#branch

@@ -42,7 +42,15 @@ Mixer run stopped at ss
    With gear integration and reltol=1e-4 the mixer run at ss stopped at 46 us with "timestep too small" on the node ibias, just after done. The same run with the trapezoidal default completed at ss, tt and ff, and with fewer time points (46,900 against 61,800 at tt). Gear with rshunt=1e12 also completed, but was slower. The configuration uses the default integration with reltol=1e-4. A run with reltol=1e-3 stopped at 36 us at tt with the same message.
 
 Mismatch runs stopped at LO edges
-   In the first full sign-off run, 2 of the 60 mismatch runs stopped with "timestep too small" at an LO edge, and in the second 8 of them and the ff run did. A run saved whole up to the stop showed the output of the strobe buffer and the internal gate nodes of the kit buffers' PSP devices alternating in sign from one time point to the next. That is the ringing of trapezoidal integration on nodes with time constants of ps. minbreak=1e-12 and itl4=100 did not help. Gear integration mended some runs but stopped others (ss at 46 us). A damped trapezoidal rule (xmu=0.4) completed the ff run and the failing tt and ss seeds. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
+   Mixer runs stopped now and then with "timestep too small" at an LO edge, either right at its start or about 1 ns in, where lop switches and cal_sar's lo_sense input changes. The first full sign-off run lost 2 of its 63 runs this way and the second 9. A run saved whole up to a stop showed the output of the strobe buffer and the internal gate nodes of the kit buffers' PSP devices alternating in sign from one time point to the next, which is the ringing of trapezoidal integration on nodes with time constants of ps. Each change below was tried on the runs that had stopped, one seed at a time:
+
+   - itl4=100, or minbreak=1e-12 alone: no change.
+   - Gear integration: mended some runs and stopped others.
+   - Damped trapezoidal integration (xmu=0.4): mended all 9 runs of the second sign-off run, but 3 others stopped in the third.
+   - xmu=0.4 with minbreak=1e-10, which merges breakpoints that lie closer than 0.1 ns, as the bridges' events do around an LO edge: mended the third run's 3, but 2 of the second run's stopped again.
+   - The same with a largest step of 5 ns in place of 20 ns: completed all 12 runs that had stopped in the second and third sign-off runs, which share their netlist and seeds.
+
+   The configuration therefore uses xmu=0.4 and minbreak=1e-10, and the mixer bench takes steps of at most 5 ns. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
 
 Operating point of two ss seeds
    Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.
