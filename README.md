@@ -18,9 +18,23 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the
 
 ## Results
 
-All figures come from one run of `signoff run signoff/gopmix.toml`, the whole mixer simulated in ngspice from the schematics (not from an extracted layout), with the calibration logic running. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
+All figures come from one run of `signoff run signoff/gopmix.toml` (the CI run of this revision, SIGNOFF OPEN), the whole mixer simulated in ngspice from the schematics (not from an extracted layout), with the calibration logic running. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
 
-RESULTS_TABLE
+| Figure (row) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Conversion gain, calibrated (function_tt, conversion_gain) | at least 8 dB | 14.71 dB | 18.64 dB | 10.42 dB | met on the schematic |
+| Output offset after calibration, worst seed (offset_trimmed) | at most 8 mV | 2.16 mV (20 seeds) | 2.19 mV (19 seeds) | 3.35 mV (18 seeds) | not measured: 3 of 60 runs stalled, pending |
+| Output offset after calibration, stretch (offset_trimmed_3mv) | at most 3 mV | 2.16 mV | 2.19 mV | 3.35 mV | stretch, missed at ff in the completed runs |
+| Output offset before calibration, worst seed (offset_untrimmed) | reported | 3.47 mV | 5.01 mV | 2.17 mV | reported |
+| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | met on the schematic |
+| LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 124.3 dB | 84.1 dB | 114.7 dB | met on the schematic |
+| LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 25.3 dB | 28.3 dB | 22.3 dB | reported |
+| Input-referred noise at 100 kHz, .noise estimate (input_noise) | at most 80 nV/rtHz | 23.4 | 20.2 | 26.1 | met on the schematic |
+| Supply current (supply_current) | at most 36 uA at tt | 18.34 uA | 17.03 uA | 19.49 uA | met on the schematic (tt) |
+| Model against transistors (model_agreement) | at most 1 dB | | | | not built, pending |
+| Logic bench, reset test, stock flow (logic_bench, logic_reset, flow_*) | 0 failures, no negative slack | | | | not built, pending |
+
+The nominal figures come from the runs at each corner without mismatch. The seed figures come from the 20 mismatch runs at each corner, of which 3 stopped in ngspice with "timestep too small" at an LO edge (ss seed 17, ff seeds 10 and 14), so the seed columns hold the runs that completed. The sign-off tool gives a row no value when any of its runs fails, so offset_trimmed stands in the pending list. The stall and the options tried against it are described in the design notes. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification.
 
 Conversion gain and LO rejection are required on the extracted core. The core is not drawn yet, so both rows are met on the schematic only and the layout stands in the pending list. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
 
