@@ -50,7 +50,7 @@ Mismatch runs stopped at LO edges
    - xmu=0.4 with minbreak=1e-10, which merges breakpoints that lie closer than 0.1 ns, as the bridges' events do around an LO edge: mended the third run's 3, but 2 of the second run's stopped again.
    - The same with a largest step of 5 ns in place of 20 ns: completed all 12 runs that had stopped in the second and third sign-off runs, which share their netlist and seeds.
 
-   The configuration therefore uses xmu=0.4 and minbreak=1e-10, and the mixer bench takes steps of at most 5 ns. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
+   The configuration therefore uses xmu=0.4 and minbreak=1e-10, and the mixer bench takes steps of at most 5 ns. The next sign-off run with these settings still lost 3 of its 63 runs (ss seed 17 and ff seeds 10 and 14, at 21.0, 56.0 and 11.5 us), so the stall is not mended. Its cause has not been found. Since each setting changes which seeds stall, it is most likely numerical rather than a fault of the circuit, but that has not been shown. offset_trimmed stands in the pending list until every run completes. Longer bridge and logic delays in cal_sar (1 ns in place of 0.1 ns) also completed two stalled runs in a single trial and are the next thing to try. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
 
 Operating point of two ss seeds
    Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.
