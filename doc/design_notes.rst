@@ -194,4 +194,4 @@ The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the fre
 Run time
 --------
 
-One mixer run at ss takes 119 s of one thread with the final netlist and options (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, on an otherwise idle machine), within the 3 min that the CI budget allows for each of its 63 runs. Before the stalls at LO edges were worked on, with 20 ns steps, the same run took 100 s. The run saves only the five nodes that the measurement reads. The whole of ``.ci/run`` on a clean clone took 1097 s of wall time on 8 cores, nearly all of it in the 63 mixer runs.
+One mixer run at ss takes 119 s of one thread with the final netlist and options (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, on an otherwise idle machine), within the 3 min that the CI budget allows for each of its 63 runs. Before the stalls at LO edges were worked on, with 20 ns steps, the same run took 100 s. The run saves only the five nodes that the measurement reads. The whole of ``.ci/run`` on a clean clone took 1097 s and 1118 s of wall time on 8 cores in its last two runs, nearly all of it in the 63 mixer runs.
