@@ -76,7 +76,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 
 | `make benches CORNER=tt` | the design benches of the blocks |
 | `make gmid`, `make sizes` | the gm/ID tables and the sizes that they give |
 | `make cosim` | the Verilator library of cal_sar for d_cosim |
-| `make plots` | the two figures above, from the last sign-off run at tt |
+| `make plots` | the two figures above, from the last sign-off run at tt (needs matplotlib) |
 | `make layout`, `make extract`, `make model`, `make datasheet` | not built yet: each stops with a message |
 
 `bash .ci/run` installs the Python packages in `build/venv`, builds the logic library from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list.
