@@ -64,7 +64,7 @@ Tool traps
 Block results
 -------------
 
-The design benches below are not rows of the specification. Each was run once at each corner on the schematic, with ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``. Their mismatch runs have not been made.
+The design benches below are not rows of the specification. Each was run once at each corner on the schematic, with ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``, before the 96 fF capacitor was added to the bias input. That capacitor carries no DC current, and the benches were not run again after it. The trim_dac, lo_buffer and comparator benches build their own reference diodes in place of the bias cell, and the lo_buffer bench loads each output with 60 fF, about three times the quad's gates. Their mismatch runs have not been made.
 
 .. list-table:: core (bias, gilbert_core and gilbert_load with a bench LO, 10 us window)
    :header-rows: 1
