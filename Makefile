@@ -1,34 +1,44 @@
 CORNER ?= tt
 SEEDS ?= 20
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# signoff runs the benches' post commands as python3: the environment's bin comes first on PATH
+WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all test sim mc noise gmid sizes benches plots layout extract model datasheet clean
+.PHONY: all venv test sim mc noise gmid sizes benches plots layout extract model datasheet clean
 
 all: cosim test
 
 -include rtl/logic.mk
 
-test:
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-sim: cosim
-	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
+sim: cosim $(VENV)/installed
+	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
-mc: cosim
-	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples $(SEEDS)
+mc: cosim $(VENV)/installed
+	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples $(SEEDS)
 
-noise:
-	signoff sim $(CONFIG) noise --corner $(CORNER)
+noise: $(VENV)/installed
+	$(WITH_VENV) signoff sim $(CONFIG) noise --corner $(CORNER)
 
-benches: cosim
+benches: cosim $(VENV)/installed
 	for bench in core load_ac rhigh_noise trim_dac lo_buffer comparator cal_sar; do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-gmid:
+gmid: $(VENV)/installed
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)
 
-sizes:
+sizes: $(VENV)/installed
 	$(PYTHON) sizing/core.py
 	$(PYTHON) sizing/periphery.py
 
@@ -39,6 +49,6 @@ layout extract model datasheet:
 clean:
 	rm -rf build
 
-plots:
-	$(PYTHON) -m gopmix.plots build/signoff/gopmix/spec/mixer/tt/mixer.dat \
+plots: $(VENV)/installed
+	$(PYTHON) -m measure.plots build/signoff/gopmix/spec/mixer/tt/mixer.dat \
 	  --label "schematic, tt, nominal matching" --out doc/figures

@@ -1,8 +1,8 @@
 import pytest
 
 from conftest import CASES
-from gopmix import mixer_post, noise_post
-from gopmix.spectrum import MeasurementError
+from measure import mixer_post, noise_post
+from measure.spectrum import MeasurementError
 
 DECK = CASES / "mixer_timing.sp"
 

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from conftest import CASES, irregular_time, switched_tone
-from gopmix.spectrum import MeasurementError, average, crossing, read_wrdata, tone, worse
+from measure.spectrum import MeasurementError, average, crossing, read_wrdata, tone, worse
 
 WINDOW = (54.5e-6, 64.5e-6)
 

@@ -57,7 +57,7 @@ The plots are made by `make plots` from the mixer run at tt of the same sign-off
 | cal_sar | clk en lo_sense decision trim[5:0] strobe busy done | successive approximation with 16-strobe majority votes, clock gated by done |
 | gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated wire loads |
 
-The subcircuits are in `cells/`, the logic in `rtl/`, the sizing scripts in `sizing/` and the benches in `benches/`. The calibration sequence, the register map and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
+The subcircuits are in `cells/`, the logic in `rtl/`, the measurement code of the benches (FFT, posts, plots) in `measure/`, the sizing scripts in `sizing/` and the benches in `benches/`. The calibration sequence, the register map and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
 
 ## Calibration
 
@@ -65,10 +65,13 @@ While en is low the code is held at 100000. After en rises, cal_sar waits 32 clo
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off tool of the workplace. Only a verdict of SIGNOFF PASS, the last line that `signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`, the sign-off tool of the workplace. Only a verdict of SIGNOFF PASS, the last line that `signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+On a fresh clone, `make test` and `make sim` do all the set-up: the first target that runs Python builds `build/venv` from the pinned `requirements.txt` (numpy, pytest, matplotlib), and every target runs its Python from there.
 
 | Command | Does |
 |---|---|
+| `make venv` | the pinned Python environment in `build/venv` (made by every target that needs it) |
 | `make test` | the tests of the measurement code |
 | `make sim CORNER=ss` | the whole mixer at one corner (tt by default): calibration, then the FFT of the IF output |
 | `make mc SEEDS=20` | the mixer over fixed mismatch seeds, with the offset before and after calibration |
@@ -76,10 +79,10 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 
 | `make benches CORNER=tt` | the design benches of the blocks |
 | `make gmid`, `make sizes` | the gm/ID tables and the sizes that they give |
 | `make cosim` | the Verilator library of cal_sar for d_cosim |
-| `make plots` | the two figures above, from the last sign-off run at tt (needs matplotlib) |
+| `make plots` | the two figures above, from the last sign-off run at tt |
 | `make layout`, `make extract`, `make model`, `make datasheet` | not built yet: each stops with a message |
 
-`bash .ci/run` installs the Python packages in `build/venv`, builds the logic library from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`bash .ci/run` installs the system packages it misses, builds the logic library from source, runs `make test` (which builds `build/venv`), then `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
 ## Not built yet
 
