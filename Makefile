@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all venv test sim mc noise gmid sizes benches plots layout extract model datasheet clean
+.PHONY: all venv test sim mc noise gmid sizes benches plots layout layout-figure lu_b extract model datasheet clean
 
 all: cosim test
 
@@ -42,7 +42,21 @@ sizes: $(VENV)/installed
 	$(PYTHON) sizing/core.py
 	$(PYTHON) sizing/periphery.py
 
-layout extract model datasheet:
+layout: $(VENV)/installed
+	$(PYTHON) layout/gilbert_core.py
+
+layout-figure:
+	klayout -zz -r layout/figure.py -rd gds=build/gds/gilbert_core.gds -rd png=doc/figures/gilbert_core_layout.png
+
+lu_b: $(VENV)/installed
+	$(PYTHON) layout/lu_b.py build/gds/gilbert_core.gds
+
+extract: layout cosim $(VENV)/installed
+	signoff extract signoff/gilbert_core.toml
+	$(WITH_VENV) signoff sim signoff/gilbert_core.toml core --corner $(CORNER)
+	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

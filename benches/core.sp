@@ -1,5 +1,8 @@
 Gopmix core bench: bias, gilbert_core and gilbert_load with bench LO and carrier
 
+.include ../cells/bias.spice
+.include ../cells/gilbert_load.spice
+
 vsupply vdd 0 {vdd}
 ibench vdd ibias 1u
 

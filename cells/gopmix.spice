@@ -19,10 +19,6 @@ cwire_ibias ibias vss 30f
 cwire_rfp rfp vss 20f
 cwire_rfn rfn vss 20f
 
-* lo buffer to the quad gates, 100 um
-cwire_lop lop vss 15f
-cwire_lon lon vss 15f
-
 * if outputs across core, load, dac and comparator, 200 um
 cwire_ifp ifp vss 30f
 cwire_ifn ifn vss 30f
