@@ -6,7 +6,6 @@ import gdstk
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL2 = (10, 0)
@@ -114,7 +113,7 @@ class Router:
         self.trunks.setdefault(net, {}).setdefault(x, [])
 
     def connect(self, net, y, xs, port=None):
-        """M2 bus at y over every x in xs, out to the net's trunks and to its port edge"""
+        # metal2 bus over every x, out to the net's trunks and its port edge
         reach = list(xs)
         for x in self.trunks.get(net, {}):
             self.trunks[net][x].append(y)
@@ -138,7 +137,6 @@ def strip_to(cell, x, y_from, y_to):
 
 
 def wire_row(router, spots, buses, ports=None):
-    """drop each strip and gate of a row onto the bus of its net, extending metal1 where the bus lies outside"""
     ports = ports or {}
     by_net = {}
     for spot in spots:
@@ -159,7 +157,7 @@ def wire_row(router, spots, buses, ports=None):
 
 
 def tie_dummies(cell, spots):
-    """dummy fingers: gate, source and drain joined at the gate head, then to vss"""
+    # gate, source and drain joined at the gate head
     for spot in spots:
         unit = spot["unit"]
         if unit.gate != "vss":
@@ -215,9 +213,8 @@ def main():
     router = Router(top)
 
     # trunks, p side left and n side right as mirror images
-    for net, x in (("tail", 34.5), ("srcp", -35.5), ("srcn", 35.5), ("mixp", -36.5), ("mixn", 36.5)):
+    for net, x in (("tail", -34.5), ("tail", 34.5), ("srcp", -35.5), ("srcn", 35.5), ("mixp", -36.5), ("mixn", 36.5)):
         router.trunk(net, x)
-    router.trunk("tail", -34.5)
 
     # tail, 15 fingers in one strip
     tail_y = 2.5
@@ -283,7 +280,8 @@ def main():
         via1(top, x, pair_y + 5.0)
     router.connect("vss", pair_y + 5.0, [-RING - 0.3, RING + 0.3])
 
-    # switching quad, A B C D D C B A, two half-width fingers per device
+    # switching quad, A B C D D C B A
+    # each device is two 0.6 um fingers in parallel, which LVS merges into the schematic's 1.2 um
     quad_y = 32.0
     devices = {"A": ("mixp", "lop", "ifn"), "B": ("mixp", "lon", "ifp"),
                "C": ("mixn", "lop", "ifp"), "D": ("mixn", "lon", "ifn")}
