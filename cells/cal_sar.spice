@@ -10,11 +10,8 @@ xin_decision decision_buf decision vdd vss sg13g2_buf_1
 * analog to digital
 * the bridges are referred to ground and follow the vdd parameter, not the
 * vdd pin, so the kit buffers on both sides set the real levels
-* The inputs switch at 0.6 vdd rising and 0.4 vdd falling. With a single
-* threshold at 0.5 vdd, some mismatch runs of the mixer stopped with timestep
-* too small at an LO edge (see the design notes).
 abridge_in [clk en_buf lo_buf decision_buf] [clk_d en_d lo_d decision_d] cal_sar_in
-.model cal_sar_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+.model cal_sar_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 
 * search logic
 alogic [clk_d en_d lo_d decision_d] [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d] cal_sar_logic
