@@ -1,0 +1,54 @@
+Gopmix whole mixer with the LO starting 10 us after enable
+.include cells/gopmix.spice
+
+* bench timing, shared with the measurement script
+* The watchdog holds the search in reset until the LO runs, and the 30-clock
+* wait then starts again, so done comes near 56.2 us. The untrimmed window
+* opens 4 us after the LO starts, while the code is still 100000.
+.param t_en=4u
+.param t_lo=14u
+.param t_untrimmed=18u
+.param t_trimmed=58u
+.param t_carrier=61u
+.param t_window=65u
+.param t_stop=75u
+
+* supply and bench current
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+
+* sensor: 20 mV peak differential at 1.1 MHz, muted until calibration is done
+vsensorp sensorp 0 sin(0.65 0.01 1.1meg {t_carrier})
+vsensorn sensorn 0 sin(0.65 -0.01 1.1meg {t_carrier})
+rsensorp sensorp rfp 10k
+rsensorn sensorn rfn 10k
+
+* lo held low until t_lo, clock edges 1/32 lo period after the lo edges
+vlo lo_source 0 pulse(0 {vdd} {t_lo} 2n 2n 498n 1u)
+rlo lo_source lo 1k
+vclk clk_source 0 pulse(0 {vdd} 31.25n 2n 2n 91.75n 187.5n)
+rclk clk_source clk 1k
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
+ren en_source en 1k
+
+xdut vdd 0 ibias rfp rfn lo clk en ifp ifn done gopmix
+
+* next stage on the sensor chip
+cloadp ifp 0 2p
+cloadn ifn 0 2p
+
+.tran 5n {t_stop} 0 5n
+
+.control
+save v(ifp) v(ifn) v(en) v(done) vdd#branch
+run
+let ifp = v(ifp)
+let ifn = v(ifn)
+let en = v(en)
+let done = v(done)
+let supply = vdd#branch
+set wr_singlescale
+set wr_vecnames
+wrdata mixer.dat ifp ifn en done supply
+.endc
+.end
