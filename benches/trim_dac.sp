@@ -3,6 +3,10 @@ trim_dac step and polarity of every bit
 .param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
 .param window = 2u
 
+* load resistance of the corner, from the load_ac bench
+.param rload = {vdd < 1.1 ? 69.9k : (vdd > 1.3 ? 31.6k : 48.1k)}
+vrload load_ohms 0 {rload}
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -33,7 +37,7 @@ xdut vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 .tran 10n {7*window}
 
 .control
-save i(vifp) i(vifn)
+save i(vifp) i(vifn) v(load_ohms)
 run
 
 let window = 2u
@@ -42,6 +46,7 @@ meas tran n_clear find i(vifn) at=1.8u
 meas tran p_clear find i(vifp) at=1.8u
 let sign = vector(6)
 let step = vector(6)
+let lower_sum = 0
 let bit = 0
 while bit lt 6
   let at = (bit + 1 + settle) * window
@@ -51,6 +56,9 @@ while bit lt 6
   let sign[bit] = 2 * (n_set gt n_clear) - 1
   if bit = 0
     let lsb = (n_set - n_clear - (p_set - p_clear)) * 45e3 * 1e3
+  end
+  if bit lt 5
+    let lower_sum = lower_sum + step[bit]
   end
   if bit = 5
     let total = (n_set + p_set) * 1e6
@@ -81,6 +89,18 @@ let bit5_sign = sign[5]
 echo "bit5_sign = $&bit5_sign"
 let bit5_step_na = step[5]
 echo "bit5_step_na = $&bit5_step_na"
+
+* output range either side of code 100000 at the corner's load, the smaller side
+let rload = v(load_ohms)[0]
+let range_up = 2 * lower_sum * 1e-9 * rload * 1e3
+let range_down = 2 * step[5] * 1e-9 * rload * 1e3
+let trim_range_mv = (range_up + range_down - abs(range_up - range_down)) / 2
+echo "trim_range_mv = $&trim_range_mv"
+
+* 1 only when every bit steers into ifn
+let dac_min_sign = vecmin(sign)
+echo "dac_min_sign = $&dac_min_sign"
+
 let lsb_mv = abs(lsb)
 let total_ua = abs(total)
 echo "lsb_mv = $&lsb_mv"
