@@ -27,10 +27,11 @@ xc2p c2 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xc2n c2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * The output stages rise fast and fall slowly into the quad gates, so lop and
-* lon cross near 0.72 vdd on both edges and all four quad devices conduct.
-* pull-up to vdd/2 in about 0.3 ns, pull-down in about 0.7 ns, 60 fF each
-xo1p lop c1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xo1n lop c1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xo2p lon c2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xo2n lon c2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* lon cross near 0.74 vdd on both edges and all four quad devices conduct.
+* sized for 22 fF per output: two quad gates take 7 fF of charge per edge, the wire 15 fF
+* pull-down 0.4u long, so the fall stays slower than the rise
+xo1p lop c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xo1n lop c1 vss vss sg13_lv_nmos w=0.15u l=0.4u
+xo2p lon c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xo2n lon c2 vss vss sg13_lv_nmos w=0.15u l=0.4u
 .ends

@@ -25,7 +25,9 @@ REFERENCE_CURRENT = 1e-6
 NMOS_REFERENCE = (4.0, 4.0)
 PMOS_REFERENCE = (8.0, 4.0)
 LOAD_RESISTANCE = 45e3
-QUAD_GATE_LOAD = 60e-15
+# lo_buffer load per output: charge of two quad gates on an edge (lo_buffer bench) and the wire
+QUAD_GATE_LOAD = 7e-15
+LO_WIRE_LOAD = 15e-15
 LO_FREQUENCY = 1e6
 MAX_FINGER_UM = 10.0
 
@@ -72,18 +74,21 @@ def lo_buffer():
            f"twice the nmos, drive ratio {p_drive / n_drive:.2f} of nmos per um")
 
     # output stage: fast rise, slow fall, so lop and lon cross above vdd/2
-    out_n, out_p = 0.15, 1.2
-    fall_ns = QUAD_GATE_LOAD * vdd / 2 / (n_drive * out_n) * 1e9
-    rise_ns = QUAD_GATE_LOAD * vdd / 2 / (p_drive * out_p) * 1e9
-    report("output, nmos", f"w={out_n}u l=0.13u", n_gm_id, n_drive * out_n,
-           f"weak pull-down, fall to vdd/2 in {fall_ns:.2f} ns into 60 fF")
+    load = QUAD_GATE_LOAD + LO_WIRE_LOAD
+    out_n, out_n_length, out_p = 0.15, 0.4, 0.6
+    # no table at 0.4 um, the 0.5 um one gives a slightly slow fall
+    n_long_drive = density_at_gate(Table("nmos", "tt", 0.5), vdd)
+    fall_ns = load * vdd / 2 / (n_long_drive * out_n) * 1e9
+    rise_ns = load * vdd / 2 / (p_drive * out_p) * 1e9
+    report("output, nmos", f"w={out_n}u l={out_n_length}u", None, n_long_drive * out_n,
+           f"weak pull-down, fall to vdd/2 in about {fall_ns:.2f} ns into {load * 1e15:.0f} fF")
     report("output, pmos", f"w={out_p}u l=0.13u", p_gm_id, p_drive * out_p,
-           f"strong pull-up, rise to vdd/2 in {rise_ns:.2f} ns into 60 fF")
+           f"strong pull-up, rise to vdd/2 in {rise_ns:.2f} ns into {load * 1e15:.0f} fF")
     report("keeper pair", "w=0.15u l=0.26u", None, None,
            "weak cross-coupled inverters that pull b1 and b2 into antiphase")
 
-    dynamic = 2 * QUAD_GATE_LOAD * vdd * LO_FREQUENCY
-    print(f"  quad gate load {QUAD_GATE_LOAD * 1e15:.0f} fF per output (estimate), "
+    dynamic = 2 * (QUAD_GATE_LOAD + LO_WIRE_LOAD) * vdd * LO_FREQUENCY
+    print(f"  load {(QUAD_GATE_LOAD + LO_WIRE_LOAD) * 1e15:.0f} fF per output, "
           f"its charge alone {dynamic * 1e6:.3f} uA at 1 MHz against 1 uA")
     print("  drive figures use the tables at |vds| = 0.3 V, so real edges are faster")
 
