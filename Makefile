@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all venv test sim mc noise gmid sizes benches plots layout extract model datasheet clean
+.PHONY: all venv test sim mc noise gmid sizes benches blocks-mc crossings plots layout extract model datasheet clean
 
 all: cosim test
 
@@ -34,6 +34,26 @@ noise: $(VENV)/installed
 benches: cosim $(VENV)/installed
 	for bench in core load_ac rhigh_noise trim_dac lo_buffer comparator cal_sar; do \
 	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# block benches over seeds at every corner
+BLOCK_BENCHES ?= comparator trim_dac lo_buffer
+BLOCK_CORNERS ?= tt ss ff
+JOBS ?= 2
+
+blocks-mc: $(VENV)/installed
+	for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
+	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SEEDS) -j $(JOBS) \
+	    --out build/blocks-mc/$$bench-$$corner || exit 1; done; done
+
+# crossings outside the sign-off corners, never run by CI
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low_bcs,ff_hot_low_wcs,ss_cold_low_bcs,ss_hot_low_wcs
+
+crossings: cosim $(VENV)/installed
+	$(WITH_VENV) signoff sim $(CROSSINGS) mixer noise core --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/crossings/corners
+	$(WITH_VENV) signoff sim $(CROSSINGS) mixer_late_lo --corner ss -j $(JOBS) \
+	  --out build/crossings/late_lo
 
 gmid: $(VENV)/installed
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)
