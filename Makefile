@@ -49,7 +49,7 @@ blocks-mc: $(VENV)/installed
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low_bcs,ff_hot_low_wcs,ss_cold_low_bcs,ss_hot_low_wcs
 
-crossings: cosim $(VENV)/installed
+crossings: layout cosim $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CROSSINGS) mixer noise core --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/crossings/corners
 	$(WITH_VENV) signoff sim $(CROSSINGS) mixer_late_lo --corner ss -j $(JOBS) \

@@ -50,7 +50,53 @@ Mismatch runs stopped at LO edges
    - xmu=0.4 with minbreak=1e-10, which merges breakpoints that lie closer than 0.1 ns, as the bridges' events do around an LO edge: mended the third run's 3, but 2 of the second run's stopped again.
    - The same with a largest step of 5 ns in place of 20 ns: completed all 12 runs that had stopped in the second and third sign-off runs, which share their netlist and seeds.
 
-   The configuration therefore uses xmu=0.4 and minbreak=1e-10, and the mixer bench takes steps of at most 5 ns. The next sign-off run with these settings still lost 3 of its 63 runs (ss seed 17 and ff seeds 10 and 14, at 21.0, 56.0 and 11.5 us), so the stall is not mended. Its cause has not been found. Since each setting changes which seeds stall, it is most likely numerical rather than a fault of the circuit, but that has not been shown. offset_trimmed stands in the pending list until every run completes. Longer bridge and logic delays in cal_sar (1 ns in place of 0.1 ns) also completed two stalled runs in a single trial and are the next thing to try. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
+   The configuration then used xmu=0.4 and minbreak=1e-10, and the mixer bench takes steps of at most 5 ns. The next sign-off run with these settings still lost 3 of its 63 runs (ss seed 17 and ff seeds 10 and 14, at 21.0, 56.0 and 11.5 us), so the stall is not mended. Its cause has not been found. Since each setting changes which seeds stall, it is most likely numerical rather than a fault of the circuit, but that has not been shown. offset_trimmed stands in the pending list until every run completes. Longer bridge and logic delays in cal_sar (1 ns in place of 0.1 ns) also completed two stalled runs in a single trial and are the next thing to try. A 96 fF capacitor on the bias input and the estimated wire loads on the input nets were added while the cause was sought. They did not mend the stops, and they stay because the nets have that capacitance.
+
+Stalls at LO edges, attempts since
+   Each attempt below was judged on full sets of mixer runs (3 corners and 20 seeds each), because a change that mends the stalled seeds tends to stop others. A change is accepted once all 63 runs complete on three netlists: the first circuit's, the one with the memoryless comparator, and the one with the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 44
+
+      * - Change
+        - Netlist
+        - Runs
+      * - Gear integration, maxord=2, in place of xmu=0.4
+        - first circuit
+        - A sign-off run of the first circuit with these options completed all 63 runs (worst offset after calibration 3.35 mV at ff seed 12). Here, ``signoff sim ... mixer --samples 20`` completed 21 of 21 at tt, ss and ff, and ss seed 17 completed alone in 64,259 time points.
+      * - xmu=0.4 as before, with 0.2 vdd of hysteresis on cal_sar's input bridges
+        - first circuit
+        - ss seed 17 completed (53,322 time points), but tt seeds 5 and 12 stopped at 16.0012 and 63.0008 us. Not kept.
+      * - Gear integration, maxord=2
+        - memoryless comparator
+        - see the calibration results below
+      * - Gear integration, maxord=2
+        - extracted core
+        - see the sign-off run in the README
+
+   ss seed 17 was rerun with xmu=0.4 and every node saved from 20.99 us. It stopped at 21.0010 us with a step of 6.25e-21 s and trouble at rfp, as in the sign-off run. The last accepted point lies where the bench LO (0.51 V at 1.08 V supply) crosses the LO buffer's input inverter, before lop moves and before cal_sar's lo input changes. No saved node alternated by more than 2 pV between the last points, so the ringing seen in earlier stalls was not the trigger here. The stall therefore sits in the Newton iteration right at the LO buffer's first switching and is not a fault of the circuit's function, which gear integration carries through in every run so far. Gear's L-stable order 2 damps the fastest nodes (the PSP devices' internal gate nodes with ps time constants) where damped trapezoidal integration does not. Its cost is about 20% more time points. The full cause of the failed Newton step was not found.
+
+LO buffer sized for three times its load
+   The output stage was sized for 60 fF per output, an estimate made before the quad was sized. The quad's two gates take 7 fF of charge per edge at the core's operating point, so with 15 fF of wire the real load is about 22 fF. The output PMOS is now 0.6u and the pull-down 0.15u/0.4u. Over 20 seeds the crossings lie between 0.71 and 0.80 vdd at every corner, and the whole mixer gives 14.71 dB at tt.
+
+A late LO pushes enable to done past 50 us
+   With the LO starting 10 us after en (``make crossings``, ss), done rose 52.19 us after en, which is 42.19 us after the LO starts. The watchdog holds the search in reset while the LO is missing, and the 32-clock wait restarts when the LO appears, so the wait does not overlap the missing LO. The calibration still lands within 0.4 mV over three seeds. The calibration_time row assumes the LO runs at en, and for a late LO it holds only if the LO starts within about 7.8 us of en. Counting the wait from en while the LO is missing would give about 50 us for a 10 us late LO, because 4 LO periods and 192 clocks follow the LO's start in any case. That change to cal_sar has not been made, and the condition is stated in the README.
+
+A command bench ran without its logic
+   ngspice goes on when it cannot load a d_cosim library, and a command bench that includes ``gopmix.spice`` itself gets no ``$ROOT`` substitution. The first ripple runs printed an 18.9 mV offset with no cal_sar. The ripple bench now holds cal_sar in its wait state with kit buffers and fails on any ngspice error line.
+
+Switching mismatch off moves the other draws
+   An instance with ``mm_ok=0`` draws no random numbers, so every later instance takes another draw, as a three-device test showed. In the ripple bench each switched device is followed by a shorted copy with the opposite switch. Seed 18 with every group on then gave the mixer's own untrimmed offset (3.200 mV).
+
+Stalls at LO edges without any logic
+   6 of 200 ripple runs (gear integration, no d_cosim, bridge or clock) stopped with timestep too small about 1.1 ns into an LO edge, where the LO buffer's input inverter switches. The two logs kept show tt seed 3 (tail group) at 9.50112 us on rfp and seed 5 (pair group) at 5.00105 us on ibias. All six completed with a largest step of 2.5 ns. The stall therefore lies in the analog netlist at the LO buffer's first switching and not in the co-simulation. The mixer keeps its 5 ns step, and this stays open.
+
+Input pair headroom at the crossings
+   The input pair's least drain-source voltage is 0.090 V at ss, 85 C and 1.08 V with wcs passives, 0.094 V at ff, 85 C and 1.08 V with wcs, and 0.098 V at the same point with bcs, under the 0.12 V of 4 U_T at 85 C. The gain there is 9.93 dB or more, so no row is missed, but this is the core's least margin.
+
+Extracted mixer run over its time budget
+   One mixer run at ss on the extracted core took 222 to 238 s of one thread on a machine with a load of 11 to 12 on 8 cores, against 177 s for the schematic run in the same conditions and a budget of 2 min. Magic extracts each finger as its own device (58 transistors in place of 11) and adds 89 capacitors. Merging the parallel fingers in a copy of the netlist gave the same gain (18.618 dB) in 188 s, but the configuration simulates signoff's own extraction. The timing on an idle machine is in the run time section.
 
 Operating point of two ss seeds
    Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.
@@ -64,7 +110,7 @@ Tool traps
 Block results
 -------------
 
-The design benches below are not rows of the specification. Each was run once at each corner on the schematic, with ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``, before the 96 fF capacitor was added to the bias input. That capacitor carries no DC current, and the benches were not run again after it. The trim_dac, lo_buffer and comparator benches build their own reference diodes in place of the bias cell, and the lo_buffer bench loads each output with 60 fF, about three times the quad's gates. Their mismatch runs have not been made.
+The design benches below are not rows of the specification. Each was run once at each corner on the schematic, with ``signoff sim signoff/gopmix.toml BENCH --corner CORNER``, before the 96 fF capacitor was added to the bias input. That capacitor carries no DC current, and the benches were not run again after it. The trim_dac, lo_buffer and comparator benches build their own reference diodes in place of the bias cell, and the lo_buffer bench then loaded each output with 60 fF, about three times the quad's gates. The lo_buffer figures below are from those sizes and that load. The mismatch runs and the resized LO buffer follow in their own sections.
 
 .. list-table:: core (bias, gilbert_core and gilbert_load with a bench LO, 10 us window)
    :header-rows: 1
@@ -190,6 +236,225 @@ A set bit raises the current into ifn at every corner, as the search's sign conv
 The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns.
 
 The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the free clock after done. From the kit's typical Liberty this is estimated at about 1.4 uA, over the 0.5 uA line of the budget and well inside the 36 uA limit. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it.
+
+Layout of the Gilbert core
+--------------------------
+
+``make layout`` runs ``layout/gilbert_core.py``, which makes each kit device (nmos, pmos and rhigh of SG13_dev) as a PCell in its own KLayout run and places and wires them with gdstk into ``build/gds/gilbert_core.gds``. The GDS is not committed. ``doc/figures/gilbert_core_layout.png`` shows it.
+
+.. list-table:: rows from the bottom up
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Arrangement
+   * - tail
+     - xtail
+     - one strip of 15 fingers of 4 um by 4 um, centred under the pair
+   * - degeneration
+     - xrdegp, xrdegn
+     - two rhigh resistors side by side with a dummy resistor at each end
+   * - input pair
+     - xinp, xinn
+     - 20 fingers of 10 um by 1 um in the order ABBA ABBA ABBA ABBA ABBA, with a dummy finger at each end
+   * - quad
+     - xquadpp, xquadpn, xquadnp, xquadnn
+     - A B C D D C B A with a dummy at each end, each device two 0.6 um fingers that LVS merges into 1.2 um
+   * - bleed
+     - xbleedp, xbleedn
+     - 8 fingers of 8 um by 4 um in the order ABBA ABBA, in one n-well with an n-tap ring
+
+Every dummy has its gate, source and drain on its bulk rail, so LVS drops it. The degeneration resistors are not interleaved, because splitting each into two series segments adds two contact heads per side and moves the 281 Ohm value. A p-tap ring surrounds the NMOS rows and a tap strip runs between each pair of rows, so the tail strip is tied along its whole length and no N+ area lies more than 10 um from a tie. Each row's nets run on horizontal Metal2 buses, and vertical Metal3 trunks join the rows with the p side and the n side as mirror images. The LO buses lie below the quad and the IF buses above it, so LO and IF wires do not cross. Every port is labelled on Metal2 at the cell edge, and vss on the Metal1 ring. The estimated LO wire loads were removed from ``cells/gopmix.spice``, because the extracted core now holds that wiring. The other estimated loads stand for wiring between blocks that are not drawn.
+
+.. list-table:: drawn core, ``signoff run signoff/gilbert_core.toml`` (SIGNOFF PASS)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 4196 um2 (82.6 um by 50.8 um)
+   * - wiring capacitance, extracted
+     - 246 fF
+   * - core gain tt / ss / ff, extracted
+     - 14.72 / 18.63 / 10.55 dB
+   * - core gain tt / ss / ff, schematic
+     - 14.73 / 18.66 / 10.55 dB
+   * - core LO rejection tt / ss / ff, extracted
+     - 81.6 / 85.7 / 77.4 dB
+   * - LO to IF coupling, extracted
+     - 0.06 to 0.14 fF per pair of nets
+
+The LO rejection falls from over 120 dB on the symmetric schematic to 77 to 86 dB with the unequal LO-to-IF coupling of the layout (ifp to lop 0.143 fF, ifp to lon 0.105 fF, ifn to lop 0.059 fF, ifn to lon 0.088 fF).
+
+LU.b, the latch-up tie distance, is measured by ``layout/lu_b.py`` as well as by the kit's deck, because the deck flags an N+ polygon only when no part of it lies within 20 um of a p-tie. The script takes the N+ active outside the n-well, subtracts the p-ties grown by 20 um, and fails on anything left. It exits with 2 when the GDS is missing, unreadable, or has no single top cell or no active. ``tests/test_lu_b.py`` builds its shapes at test time: a 68 um strip tied only at its ends (flagged from 19 to 49 um), an area 22 um from any tie (flagged), and, passing, a strip tied along its length, an area whose farthest point is 18 um from a tie, and a PMOS area in an n-well. CI runs ``make lu_b`` on the drawn core.
+
+Ripple source
+-------------
+
+The LO-rate ripple at the IF outputs under mismatch comes from the input pair. The ripple bench (``signoff sim signoff/gopmix.toml ripple --corner tt --samples 20``, schematic, seeds 1 to 20) runs the mixer netlist up to its untrimmed window with the carrier muted and the code at 100000, and switches mismatch on for one group of devices at a time with the kit's ``mm_ok`` instance switch. The groups add as signed LO-rate square waves: seed 18 gives pair 10.0, quad 1.9, degeneration 1.1 and bleed 0.7 mV, about the 13.8 mV seen with every group on, and in seed 20 the pair and quad cancel to 0.18 mV. The input pair carries 94% of the variance.
+
+.. list-table:: LO-rate ripple at tt, 20 seeds, ifp - ifn peak to peak
+   :header-rows: 1
+
+   * - Mismatch on
+     - Mean (mV)
+     - RMS (mV)
+     - Worst (mV, seed)
+     - Worst 1 MHz component (mV, seed)
+   * - every group
+     - 4.51
+     - 5.56
+     - 13.84 (18)
+     - 5.84 (18)
+   * - input pair
+     - 4.25
+     - 5.11
+     - 10.01 (18)
+     - 4.22 (18)
+   * - quad
+     - 1.01
+     - 1.19
+     - 2.21 (20)
+     - 0.91 (20)
+   * - bleed
+     - 0.40
+     - 0.51
+     - 1.17 (8)
+     - 0.49 (8)
+   * - degeneration
+     - 0.36
+     - 0.47
+     - 1.07 (18)
+     - 0.45 (18)
+   * - tail, loads, periphery
+     - under 0.001
+     - 
+     - 0.003
+     - under 0.001
+
+An input pair of w=200u l=2u ng=20 (four times the area at the same W/L) was tried on a copy. It cut the ripple to 2.59 mV mean and 8.78 mV worst, and the worst 1 MHz component to 3.70 mV, but it took 9 to 17 mV from the pair's drain headroom, already the least of the crossings (0.090 V), and quadrupled the pair's area. The pair was therefore left at 100u/1u. The ripple sets the worst-seed LO rejection (tt seed 18, 25.3 dB in a mixer run) and the vote's tie band of about +-1.1 mV at tt.
+
+Block Monte Carlo
+-----------------
+
+``make blocks-mc`` runs the trim DAC, LO buffer and comparator benches over 20 seeds at tt, ss and ff on the schematic. The DAC and LO buffer figures below come from ``make blocks-mc BLOCK_BENCHES="trim_dac lo_buffer"`` with the resized LO buffer.
+
+.. list-table:: trim_dac, 20 seeds, step per bit in nA as mean / sigma
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bit0
+     - 6.24 / 0.09
+     - 5.44 / 0.10
+     - 6.90 / 0.08
+   * - bit1
+     - 12.54 / 0.12
+     - 10.94 / 0.13
+     - 13.89 / 0.10
+   * - bit2
+     - 25.02 / 0.19
+     - 21.81 / 0.20
+     - 27.75 / 0.16
+   * - bit3
+     - 50.15 / 0.26
+     - 43.74 / 0.27
+     - 55.55 / 0.23
+   * - bit4
+     - 100.2 / 0.80
+     - 87.37 / 0.84
+     - 110.8 / 0.70
+   * - bit5
+     - 200.4 / 1.35
+     - 174.8 / 1.41
+     - 220.6 / 1.19
+   * - sign of every bit
+     - +1 on every seed
+     - +1 on every seed
+     - +1 on every seed
+   * - trim range, smaller side (mV)
+     - 18.51 to 18.87
+     - 23.42 to 23.98
+     - 13.49 to 13.70
+
+The smallest range (13.5 mV at ff) is 2.7 times the largest offset before calibration in the 60 mixer runs (5.01 mV).
+
+.. list-table:: lo_buffer, 20 seeds, quad-sized loads and 15 fF of wire per output
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rising crossing / vdd
+     - 0.746 to 0.783
+     - 0.728 to 0.776
+     - 0.772 to 0.803
+   * - falling crossing / vdd
+     - 0.723 to 0.757
+     - 0.708 to 0.748
+     - 0.758 to 0.789
+   * - skew, mean / worst (ns)
+     - 0.120 / 0.182
+     - 0.088 / 0.150
+     - 0.062 / 0.120
+   * - supply (uA)
+     - 0.097 to 0.099
+     - 0.080 to 0.082
+     - 0.139 to 0.151
+
+Crossings
+---------
+
+``make crossings`` runs the mixer, noise and core benches at four points outside the sign-off corners, and the mixer at ss with the LO starting 10 us after en. Its configuration is ``crossings/crossings.toml``, which CI does not run. The figures below are from the schematic core at nominal matching, with the resized LO buffer.
+
+.. list-table:: crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ff 85 C 1.08 V bcs
+     - ff 85 C 1.08 V wcs
+     - ss -40 C 1.08 V bcs
+     - ss 85 C 1.08 V wcs
+   * - conv_gain_db
+     - 9.93
+     - 13.60
+     - 15.12
+     - 13.28
+   * - lo_rejection_db
+     - 132.8
+     - 104.2
+     - 137.7
+     - 102.1
+   * - untrimmed_mv / trimmed_mv
+     - 0.172 / 0.172
+     - 0.358 / 0.358
+     - 0.193 / 0.193
+     - 0.248 / 0.248
+   * - cal_time_us
+     - 41.88
+     - 41.88
+     - 41.88
+     - 41.88
+   * - supply_ua
+     - 19.32
+     - 19.31
+     - 17.04
+     - 18.15
+   * - input_noise_nv
+     - 26.51
+     - 26.37
+     - 20.09
+     - 26.87
+   * - pair_vds_min_v
+     - 0.098
+     - 0.094
+     - 0.150
+     - 0.090
+
+With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is a design failure noted above. The crossings have not yet run on the extracted core.
 
 Run time
 --------
