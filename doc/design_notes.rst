@@ -454,7 +454,58 @@ Crossings
      - 0.150
      - 0.090
 
-With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is a design failure noted above. The crossings have not yet run on the extracted core.
+.. list-table:: crossings, extracted core (``make crossings``, old comparator)
+   :header-rows: 1
+
+   * - Figure
+     - ff 85 C 1.08 V bcs
+     - ff 85 C 1.08 V wcs
+     - ss -40 C 1.08 V bcs
+     - ss 85 C 1.08 V wcs
+   * - conv_gain_db
+     - 9.95
+     - 13.59
+     - 15.09
+     - 13.21
+   * - lo_rejection_db
+     - 85.7
+     - 91.4
+     - 89.5
+     - 96.1
+   * - untrimmed_mv / trimmed_mv
+     - 0.259 / 0.086
+     - 0.496 / 0.217
+     - 0.317 / 0.069
+     - 0.387 / 0.109
+   * - cal_time_us
+     - 41.88
+     - 41.88
+     - 41.88
+     - 41.88
+   * - supply_ua
+     - 19.31
+     - 19.30
+     - 17.02
+     - 18.13
+   * - input_noise_nv
+     - 26.48
+     - 26.34
+     - 20.10
+     - 26.91
+   * - pair_vds_min_v (core bench)
+     - 0.107
+     - 0.103
+     - 0.150
+     - 0.091
+   * - core conv_gain_db
+     - 10.05
+     - 13.52
+     - 15.11
+     - 13.23
+
+The noise bench simulates the schematic core in both tables. On the extracted core the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en.
+
+With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is a design failure noted above. The crossings ran on the extracted core with the comparator of the first circuit, before the comparator without memory.
 
 Run time
 --------
