@@ -16,9 +16,9 @@ xl2 op cm vdd vdd sg13_lv_pmos w=80u l=2u ng=8
 xr1 on cm vss rhigh w=0.5u l=570u b=0
 xr2 op cm vss rhigh w=0.5u l=570u b=0
 
-* strongarm latch, evaluates while strobe is high
+* strongarm latch, evaluates from the strobe's rise until it has decided
 * tail switch
-xt sa strobe vss vss sg13_lv_nmos w=1u l=0.13u
+xt sa evaluate vss vss sg13_lv_nmos w=1u l=0.13u
 * 1 um2 inputs, their offset divided by the preamp gain
 xa1 da op sa vss sg13_lv_nmos w=2u l=0.5u
 xa2 db on sa vss sg13_lv_nmos w=2u l=0.5u
@@ -27,11 +27,11 @@ xn1 outa outb da vss sg13_lv_nmos w=2u l=0.26u
 xn2 outb outa db vss sg13_lv_nmos w=2u l=0.26u
 xp1 outa outb vdd vdd sg13_lv_pmos w=1u l=0.26u
 xp2 outb outa vdd vdd sg13_lv_pmos w=1u l=0.26u
-* precharge to vdd while strobe is low
-xr3 outa strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xr4 outb strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xr5 da strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xr6 db strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* precharge to vdd while not evaluating
+xr3 outa evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xr4 outb evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xr5 da evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xr6 db evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * Two matched inverters on each side keep the NAND latch off outa and outb.
 * Driven directly, the latch loaded them unequally and every decision went
@@ -45,6 +45,33 @@ xia2p sn ia vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xia2n sn ia vss vss sg13_lv_nmos w=0.15u l=0.13u
 xib2p rn ib vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib2n rn ib vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* self-timed evaluation
+* The latch is precharged as soon as it has decided, not when the strobe falls.
+* Held in evaluation for the whole half period, its inputs' decision-dependent
+* charge leaked through the preamp load and was still there at the next strobe.
+* undecided falls when either first inverter has switched
+xund1p undecided_mid ia vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xund2p undecided ib undecided_mid vdd sg13_lv_pmos w=0.6u l=0.13u
+xund1n undecided ia vss vss sg13_lv_nmos w=0.3u l=0.13u
+xund2n undecided ib vss vss sg13_lv_nmos w=0.3u l=0.13u
+* stop is set by the decision and cleared while strobe is low
+xstop1p stop undecided vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xstop2p stop armed vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xstop1n stop undecided stop_mid vss sg13_lv_nmos w=0.3u l=0.13u
+xstop2n stop_mid armed vss vss sg13_lv_nmos w=0.3u l=0.13u
+xarm1p armed strobe vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xarm2p armed stop vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xarm1n armed strobe armed_mid vss sg13_lv_nmos w=0.3u l=0.13u
+xarm2n armed_mid stop vss vss sg13_lv_nmos w=0.3u l=0.13u
+* evaluate while strobe is high and armed
+xhalt1p halt strobe vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xhalt2p halt armed vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xhalt1n halt strobe halt_mid vss sg13_lv_nmos w=0.3u l=0.13u
+xhalt2n halt_mid armed vss vss sg13_lv_nmos w=0.3u l=0.13u
+* drives the tail switch and four precharge gates
+xevp evaluate halt vdd vdd sg13_lv_pmos w=1u l=0.13u
+xevn evaluate halt vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * nand latch, holds decision between strobes
 * minimum logic devices
