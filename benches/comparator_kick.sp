@@ -98,7 +98,12 @@ echo "memory_single_mv = $&memory_single_mv"
 echo "memory_double_mv = $&memory_double_mv"
 echo "preamp_gain = $&preamp_gain"
 echo "kick_if_mv = $&kick_if_mv"
-echo "kick_memory_mv = $&kick_memory_mv"
+* no memory figure unless both histories decided as driven
+if history_right
+  echo "kick_memory_mv = $&kick_memory_mv"
+else
+  echo "history decided against its drive, no memory figure"
+end
 
 * effective tolerances, for the log
 option
