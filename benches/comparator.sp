@@ -72,8 +72,10 @@ end
 let offset_signed = ($low_value + $high_value) / 2
 let offset_mv = abs(offset_signed) * 1e3
 let inside = ($low_value gt -1.99e-3) and ($high_value lt 1.99e-3)
+let offset_signed_mv = offset_signed * 1e3
 if inside
   echo "offset_mv = $&offset_mv"
+  echo "offset_signed_mv = $&offset_signed_mv"
 else
   echo "offset beyond the 2 mV search, no offset figure"
 end

@@ -176,16 +176,19 @@ def comparator():
     report("midpoint resistors", f"rhigh w={resistor_width}u l={length}u", None, None,
            f"{rhigh_ohms('tt', resistor_width, length) / 1e6:.2f} MOhm at tt, gain {gain_target} at ff with 30 % for ro")
 
-    report("strongarm tail", "w=1u l=0.13u", None, None, "gate on strobe")
+    report("strongarm tail", "w=1u l=0.13u", None, None, "gate on the self-timed evaluate")
     report("strongarm inputs", "w=2u l=0.5u", None, None,
            "1 um2, divided by the preamp gain, because 4 um2 kicked the inputs by 9 mV at ff")
     report("strongarm latch", "n w=2u p w=1u l=0.26u", None, None, "0.52 um2 nmos, regeneration in well under 1 ns")
-    report("precharge", "w=0.5u l=0.13u", None, None, "four devices, nodes reset to vdd while strobe is low")
+    report("precharge", "w=0.5u l=0.13u", None, None, "four devices, nodes reset to vdd while not evaluating")
     report("isolating inverters", "p w=0.15u l=1u, n w=0.6u", None, None,
            "first of two per side, switching near 0.4 V, so a common dip of outa and outb passes")
     report("isolating inverters", "p w=0.3u, n w=0.15u", None, None,
            "second of two per side, so the NAND latch does not load outa and outb unequally")
     report("NAND latch", "w=0.3u l=0.13u", None, None, "holds decision between strobes")
+    report("evaluation timing", "w=0.3u l=0.13u", None, None,
+           "NOR with 0.6u series pmos, two NANDs as a stop latch, a NAND, precharge once decided")
+    report("evaluate driver", "p w=1u, n w=0.5u", None, None, "drives the tail switch and four precharge gates")
 
     strongarm_area = 2.0 * 0.5
     latch_area = 2.0 * 0.26
