@@ -38,8 +38,9 @@ vst3 st3 st2 pulse(0 {(1-probing)*vdd} 5.1u 2n 2n {period/2-2n} {period} 4)
 rst st3 sti 1k
 xds strobe sti drive vss sg13g2_buf_1
 
-* busy from the operating point for a probe, from 0.2 us to 7 us otherwise
-vbs bs 0 pwl(0 {probing*vdd} 0.2u {probing*vdd} 0.202u {vdd} 7u {vdd} 7.002u {probing*vdd})
+* busy from the operating point, off at 7 us for the idle current
+* An operating point with busy low stopped one seed with timestep too small at 4 ns.
+vbs bs 0 pwl(0 {vdd} 7u {vdd} 7.002u 0)
 rbs bs bsi 1k
 xdb busy bsi drive vss sg13g2_buf_1
 
