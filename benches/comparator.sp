@@ -2,7 +2,6 @@ comparator decision time, offset, kickback and supply current
 
 .param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
 .param step = 0.1m
-.param span = 4m
 .param period = 187.5n
 .param probing = 1
 .param center = 0
@@ -53,9 +52,9 @@ set num_threads=1
 save v(drive) v(preamp) v(strobe) v(decision) v(inp) v(inn) i(vdd)
 
 * offset by bisection, one strobe from a settled operating point per probe
-set low_value = -2e-3
-set high_value = 2e-3
-repeat 12
+set low_value = -4e-3
+set high_value = 4e-3
+repeat 13
   let probe = ($low_value + $high_value) / 2
   set probe_value = "$&probe"
   alterparam center = $probe_value
@@ -72,13 +71,13 @@ repeat 12
 end
 let offset_signed = ($low_value + $high_value) / 2
 let offset_mv = abs(offset_signed) * 1e3
-let inside = ($low_value gt -1.99e-3) and ($high_value lt 1.99e-3)
+let inside = ($low_value gt -3.99e-3) and ($high_value lt 3.99e-3)
 let offset_signed_mv = offset_signed * 1e3
 if inside
   echo "offset_mv = $&offset_mv"
   echo "offset_signed_mv = $&offset_signed_mv"
 else
-  echo "offset beyond the 2 mV search, no offset figure"
+  echo "offset beyond the 4 mV search, no offset figure"
 end
 set offset_value = "$&offset_signed"
 
