@@ -32,11 +32,11 @@ noise: $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) noise --corner $(CORNER)
 
 benches: cosim $(VENV)/installed
-	for bench in core load_ac rhigh_noise trim_dac lo_buffer comparator cal_sar; do \
+	for bench in core load_ac rhigh_noise trim_dac lo_buffer comparator comparator_kick cal_sar; do \
 	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # block benches over seeds at every corner
-BLOCK_BENCHES ?= comparator trim_dac lo_buffer
+BLOCK_BENCHES ?= comparator comparator_kick trim_dac lo_buffer
 BLOCK_CORNERS ?= tt ss ff
 JOBS ?= 2
 
