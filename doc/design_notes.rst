@@ -98,6 +98,15 @@ Input pair headroom at the crossings
 Extracted mixer run over its time budget
    One mixer run at ss on the extracted core took 222 to 238 s of one thread on a machine with a load of 11 to 12 on 8 cores, against 177 s for the schematic run in the same conditions and a budget of 2 min. Magic extracts each finger as its own device (58 transistors in place of 11) and adds 89 capacitors. Merging the parallel fingers in a copy of the netlist gave the same gain (18.618 dB) in 188 s, but the configuration simulates signoff's own extraction. The timing on an idle machine is in the run time section.
 
+Kick memory in the comparator
+   The StrongARM stayed in evaluation for the whole strobe-high half period (93.75 ns), and the charge its input devices drew from the preamplifier outputs in that time depended on the decision. It leaked through the preamplifier's 1.69 MOhm loads before precharge took it back, so the next strobe saw a shift against the last decision: 0.025, 0.002 and 0.082 mV input-referred at tt, ss and ff (``comparator_kick`` bench, nominal). Shortening the bench strobe to 8 ns gave 0.0035 mV at ff, which located the cause. The latch now precharges as soon as either first inverter switches: a NOR of their outputs sets a stop latch of two NANDs, which strobe low clears, and a NAND of strobe and the stop latch drives the tail switch and the four precharge devices through an inverter. The memory is now 0.0009, 0.00001 and 0.0012 mV. The decision takes 0.3 to 0.45 ns longer (1.24, 1.87 and 1.06 ns at 0.1 mV), the idle current at ff rises from 0.024 to 0.031 uA, and the kick per strobe at the inputs falls from 0.61, 0.26 and 1.81 mV to 0.44, 0.19 and 1.42 mV. The offset is unchanged seed for seed within 0.02 mV. The old cell also gave no decision within 2 us at ff seeds 9 and 17 for 0.1 mV about their own offset, and the new one decides in every seed.
+
+Comparator bench under mismatch
+   The first comparator bench ramped only over +-0.5 mV and tested +-0.1 mV about zero, so it could not serve a seed with a larger offset. The offset is now found by a 13-step bisection over +-4 mV, each probe one strobe from a settled operating point, and the decisions at +-0.1 mV are taken about each seed's own offset. A probe within 1 uV of the threshold stopped with timestep too small at reltol=1e-4, so the deck sets reltol=1e-6. tt seed 1 stopped at 4 ns because the run started from an operating point with busy low, and busy is now high from the operating point. ff seed 13 lay at -2.36 mV, outside a first search of +-2 mV.
+
+Comparator offset over its budget
+   Over 20 seeds the comparator's offset sigma is 0.75, 0.70 and 1.15 mV at tt, ss and ff, with means of -0.37, -0.33 and -0.48 mV, against a budget of 0.6 mV sigma and a Pelgrom estimate of 0.48, 0.46 and 0.55 mV from the sizing script. The comparator of the first circuit gives the same figures seed for seed (ff sigma 1.07 mV over 19 seeds), so the self-timed stop did not cause it. Which device group dominates has not been found; it needs mismatch runs on one group at a time. The offset enters the residual after calibration in full.
+
 Operating point of two ss seeds
    Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.
 
@@ -404,6 +413,48 @@ The smallest range (13.5 mV at ff) is 2.7 times the largest offset before calibr
      - 0.097 to 0.099
      - 0.080 to 0.082
      - 0.139 to 0.151
+
+.. list-table:: comparator and comparator_kick, 20 seeds, comparator without memory
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - IF common mode of the bench (V)
+     - 1.0
+     - 0.79
+     - 1.19
+   * - offset, mean / sigma (mV)
+     - -0.369 / 0.754
+     - -0.330 / 0.703
+     - -0.482 / 1.150
+   * - offset, worst magnitude (mV, seed)
+     - 1.523 (13)
+     - 1.343 (3)
+     - 2.365 (13)
+   * - decision time at 0.1 mV, mean / worst (ns)
+     - 1.248 / 1.284
+     - 1.876 / 1.940
+     - 1.063 / 1.091
+   * - decision right at +-0.1 mV about its offset
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - kick_memory_mv, mean / worst
+     - 0.00083 / 0.00137
+     - 0.000025 / 0.00010
+     - 0.00136 / 0.00164
+   * - busy current, mean (uA)
+     - 3.01
+     - 2.92
+     - 3.07
+   * - idle current, worst (uA)
+     - 0.0025
+     - 0.0006
+     - 0.036
+
+The kick bench drives the comparator through the gilbert_load cell and 2 pF per side, strobes eight decisions at about +2.9 mV or -2.9 mV, sets the input to zero, and reads the preamplifier output 2 ns before the next strobe, divided by the measured gain. The same runs with the strobe held low are subtracted, at two drive levels extrapolated to zero drive, because the strobe also changes the preamplifier's gain. The deck's own ``.options reltol=1e-6 vntol=1e-7`` follow the configuration's and are in effect in every log.
 
 Crossings
 ---------
