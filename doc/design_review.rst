@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. No limit was eased.
+The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. No limit was eased.
 
-The last column says what has run so far. Every run named there simulated the hand-written schematics. The mismatch runs of the block benches and the crossings outside the three corners have not run yet.
+The last column says what has run so far, and whether each run simulated the schematics or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +79,53 @@ The last column says what has run so far. Every run named there simulated the ha
      - medium
      - A short script measures both rules on the drawn core and runs in CI beside the kit's deck, with one violating shape per rule as its test cases.
      - Not built yet, because the core is not drawn. The item stands in the pending list.
+   * - V1
+     - 3 of 63 mixer runs (ss seed 17, ff seeds 10 and 14) stop with timestep too small about 1 ns into an LO edge, so offset_trimmed has no value. Each change of options or netlist moved the stall to other seeds.
+     - high
+     - Gear integration of order 2 in place of damped trapezoidal integration, with the 5 ns largest step kept. Hysteresis on cal_sar's input bridges was tried and dropped. The cause is found only as far as the Newton step at the LO buffer's first switching, and it occurs without the co-simulation too.
+     - Full sets of 63 mixer runs per netlist, recorded in the design notes: the first circuit's (63 of 63 with gear), the one with the comparator without memory, and the one with the extracted core (the CI run). Ripple runs without logic stopped in 6 of 200 with gear and 5 ns steps, so the stall is not gone from the netlist.
+   * - V2
+     - Each strobe steps ifp - ifn by 0.3 to 1 mV, which the IF nodes (0.43 us) and the preamplifier outputs (0.17 us) remember across the 0.19 us between strobes. The memory opposes the last decision, the votes tie, and 18 of 57 calibrations end further from zero.
+     - high
+     - The StrongARM precharges as soon as it has decided (self-timed stop), so the decision-dependent charge leaves no remembered shift. Row comparator_memory holds kick_memory_mv under 0.03 mV at every corner.
+     - comparator_kick bench (reltol 1e-6, vntol 1e-7) at tt, ss and ff on the schematic: 0.025, 0.002 and 0.082 mV before, 0.0009, 0.00001 and 0.0012 mV after, and at most 0.0016 mV over 20 seeds. Then the 60 mismatch runs, in the design notes.
+   * - V3
+     - With 16 strobes over three LO periods, opposite phases pair up and the count ties anywhere inside the ripple's sampled value nearest its mean, about +-1.1 mV at tt for a 14 mV ripple.
+     - medium
+     - The residual budget carries the tie band. Halving it needs twice the strobes or a quarter of the ripple.
+     - The ripple study (design notes) gives the ripple per seed. The logic bench around the model, which is to print the tie band, is not built.
+   * - V4
+     - Under mismatch the IF outputs carry 5 to 14 mV peak to peak at the LO rate, whose source was not known, and it sets the worst-seed LO rejection.
+     - medium
+     - The input pair carries 94% of the ripple's variance, then the quad, bleed and degeneration. A pair of four times the area halves the worst ripple but costs 9 to 17 mV of the pair's least drain headroom, so it was not applied.
+     - Ripple bench with mismatch on one group at a time, 20 seeds at tt on the schematic, and the larger pair on a copy.
+   * - V5
+     - make test fails in a fresh shell with no pytest, and make sim relies on an installed numpy.
+     - medium
+     - make builds build/venv from the pinned requirements.txt for every target that runs Python, and .ci/run calls make test.
+     - make test and make sim in a clean clone with an empty HOME and a bare PATH (both pass, make sim in 2 min 46 s at tt), and every CI run.
+   * - V6
+     - The kit's LU.b flags an N+ polygon only when no part of it lies within 20 um of a tie, so a strip tied at its ends passes with its middle 34 um away.
+     - high
+     - layout/lu_b.py measures every part of the N+ area and stands in for the deck on that rule, with a pending row that starts with 'tool:'. The deck measures the wide-metal rules as the specification words them, so no script of the project's own does.
+     - make lu_b on the drawn core in CI. Its tests flag a strip tied only at its ends and an area 22 um from any tie. The layout fault (no substrate ties) is caught by the deck's LU.b and by the script.
+   * - V7
+     - The residual includes the comparator's offset, so seeds that start closer to zero than that offset end further from it even with no memory. "No seed ends worse" cannot hold.
+     - medium
+     - The calibration is judged by its residual: every seed within the budget, and every seed that starts outside it ends inside. The count of seeds that end further from zero is compared with what the comparator's offset explains.
+     - The 60 mismatch runs with the comparator without memory, and the comparator's offset over 20 seeds, in the design notes.
+   * - V8
+     - The fast, hot, low-supply crossing (R9's case) was dropped from the crossing list.
+     - medium
+     - make crossings runs ff at 85 C and 1.08 V with bcs and with wcs passives, ss at -40 C and 1.08 V with bcs, ss at 85 C and 1.08 V with wcs, and the mixer at ss with the LO 10 us late.
+     - make crossings on the schematic and on the extracted core (comparator of the first circuit). Every row met, least gain 9.95 dB. The late LO gives done 52.19 us after en, listed as pending.
+   * - V9
+     - The CI budget was set bench by bench, and the added benches and a second configuration run after the first bring CI past 30 min.
+     - medium
+     - The budget is set for the whole, and the analog configuration runs beside the models configuration in .ci/run.
+     - The single-thread time of one ss mixer run on the extracted core and the whole CI's wall time with the faults are recorded in the design notes.
+   * - V10
+     - A dummy with only its gate tied is an extra device to LVS. A circuit fault that the model's fit follows leaves model_agreement met.
+     - medium
+     - Every dummy has gate, source and drain on its bulk rail. The model-moving fault is to be caught by a project row on the model's own gain.
+     - LVS of the drawn core matches with the dummies dropped (signoff run of the analog configuration). The model and its fault are not built.
