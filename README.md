@@ -49,15 +49,15 @@ The plots are made by `make plots` from the mixer run at tt of the same sign-off
 | Cell | Ports | Contents |
 |---|---|---|
 | bias | vdd vss ibias vtail vbp | NMOS diode on the 1 uA bench current (vtail), PMOS reference (vbp) |
-| gilbert_core | vdd vss rfp rfn lop lon vtail vbp ifp ifn | 16 uA tail, rhigh degeneration, weak-inversion input pair, quad, PMOS bleed |
+| gilbert_core | vdd vss rfp rfn lop lon vtail vbp ifp ifn | 16 uA tail, rhigh degeneration, weak-inversion input pair, quad, PMOS bleed; drawn (`layout/gilbert_core.py`) |
 | gilbert_load | vdd vss ifp ifn | 48 kOhm rhigh loads, 3.35 pF cap_cmim across the outputs |
-| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay, crossing near 0.72 vdd on both edges |
+| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay for about 22 fF per output, crossing near 0.74 vdd on both edges |
 | trim_dac | vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn | binary PMOS unit sources of 6.3 nA, a set bit steers into ifn |
-| comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (on while busy), StrongARM latch, NAND latch |
+| comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (on while busy), self-timed StrongARM latch that precharges once decided, NAND latch |
 | cal_sar | clk en lo_sense decision trim[5:0] strobe busy done | successive approximation with 16-strobe majority votes, clock gated by done |
-| gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated wire loads |
+| gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated loads for the wiring between blocks |
 
-The subcircuits are in `cells/`, the logic in `rtl/`, the measurement code of the benches (FFT, posts, plots) in `measure/`, the sizing scripts in `sizing/` and the benches in `benches/`. The calibration sequence, the register map and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
+The subcircuits are in `cells/`, the layout script of the core in `layout/`, the logic in `rtl/`, the measurement code of the benches (FFT, posts, plots) in `measure/`, the sizing scripts in `sizing/` and the benches in `benches/`. The calibration sequence, the register map and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
 
 ## Calibration
 
@@ -80,10 +80,21 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make gmid`, `make sizes` | the gm/ID tables and the sizes that they give |
 | `make cosim` | the Verilator library of cal_sar for d_cosim |
 | `make plots` | the two figures above, from the last sign-off run at tt |
-| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet: each stops with a message |
+| `make layout` | draws the Gilbert core into `build/gds/gilbert_core.gds` (not committed) |
+| `make lu_b` | the project's own LU.b check on the drawn core |
+| `make extract CORNER=tt` | extracts the core, then reruns the core and mixer benches on it at one corner |
+| `make blocks-mc` | the comparator, kick, trim DAC and LO buffer benches over 20 seeds at tt, ss and ff |
+| `make crossings` | the mixer, noise and core benches at the crossings outside the three corners, and a late LO (`crossings/crossings.toml`, not run by CI) |
+| `make model`, `make datasheet` | not built yet: each stops with a message |
 
-`bash .ci/run` installs the system packages it misses, builds the logic library from source, runs `make test` (which builds `build/venv`), then `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`bash .ci/run` installs the system packages it misses, builds the logic library from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
+
+## Layout rules of the project's own
+
+The kit's DRC deck, as `signoff` runs it, flags LU.b only for an N+ polygon no part of which lies within 20 um of a p-tie, while the specification asks that every part does. `layout/lu_b.py` therefore measures it (N+ active outside the n-well, minus the p-ties grown by 20 um, must be empty), runs in CI on the drawn core, and stands in the pending list with a reason that starts with 'tool:'. Its tests flag a strip tied only at its two ends and an area 22 um from any tie.
+
+The deck measures the wide-metal spacing as the specification words it, with the wide part found by shrinking and growing by half the width and the spacing checked over a parallel run, so the project has no script of its own for those rules. The core's DRC log of the analog sign-off run shows each of them executed, in `build/signoff/gilbert_core/drc/back.log`: "Executing rule M1.e" and "Executing rule M1.f", "Executing rule M2.e" to "Executing rule M5.f" for Metal2 to Metal5, and "Executing rule TM2.bR". The LU.b rule of the deck shows as "Executing rule LU.b" in `front.log` of the same folder.
 
 ## Not built yet
 
-The drawn and extracted core, the project's own script for the latch-up rule LU.b and the wide-metal spacing, the Verilog-A model, the Icarus logic bench and reset test, the stock flow of cal_sar, the datasheet and the four planted faults are not built. Each stands in `signoff/pending` with its reason, as do the block benches' corner and mismatch runs and the crossings outside the three corners.
+The Verilog-A model, the Icarus logic bench and reset test, the stock flow of cal_sar, the datasheet, and the model and logic faults are not built. Each stands in `signoff/pending` with its reason, as do the figures that are not met yet.
