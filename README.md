@@ -61,7 +61,7 @@ The subcircuits are in `cells/`, the layout script of the core in `layout/`, the
 
 ## Calibration
 
-While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and for 4 LO periods seen through a synchroniser. Each of the six bits then gets 16 clocks of settling and 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 224 clocks (42 us) after en, and the sequencer's clock is then gated. If the LO stops for 4 us, done falls and the search runs again once the LO returns.
+While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and for 4 LO periods seen through a synchroniser. Each of the six bits then gets 16 clocks of settling and 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 224 clocks (42 us) after en when the LO runs at en, and the sequencer's clock is then gated. A late LO delays done by its lateness, because the wait starts again when the LO appears, so the 50 us from en holds only for an LO that starts within about 7.8 us of en. If the LO stops for 4 us, done falls and the search runs again once the LO returns.
 
 ## Use
 
