@@ -1,5 +1,14 @@
 .subckt lo_buffer vdd vss lo lop lon
 
+* estimated wire loads, about 7 um of Metal1 per inner node
+* Without them the inner nodes hold only the gates of minimum devices, time
+* constants of a few ps, and some mixer runs stopped at an LO edge.
+cwire_a a vss 1f
+cwire_b1 b1 vss 1f
+cwire_b2 b2 vss 1f
+cwire_c1 c1 vss 1f
+cwire_c2 c2 vss 1f
+
 * input inverter
 * near minimum, the 1 kOhm source sees about 2 fF
 xi0p a lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -70,12 +70,15 @@ Stalls at LO edges, attempts since
         - ss seed 17 completed (53,322 time points), but tt seeds 5 and 12 stopped at 16.0012 and 63.0008 us. Not kept.
       * - Gear integration, maxord=2
         - memoryless comparator
-        - see the calibration results below
-      * - Gear integration, maxord=2
+        - 62 of 63 completed. ff seed 2 stopped at 12.5012 us with trouble at lo, the LO buffer's input, 1.2 ns into an LO edge.
+      * - Estimated wire loads of 1 fF on the five inner nodes of the LO buffer, with gear integration
+        - memoryless comparator
+        - ff seed 2, which had stopped, completed in 52,593 time points. The full set is in the run time section.
+      * - The same
         - extracted core
         - see the sign-off run in the README
 
-   ss seed 17 was rerun with xmu=0.4 and every node saved from 20.99 us. It stopped at 21.0010 us with a step of 6.25e-21 s and trouble at rfp, as in the sign-off run. The last accepted point lies where the bench LO (0.51 V at 1.08 V supply) crosses the LO buffer's input inverter, before lop moves and before cal_sar's lo input changes. No saved node alternated by more than 2 pV between the last points, so the ringing seen in earlier stalls was not the trigger here. The stall therefore sits in the Newton iteration right at the LO buffer's first switching and is not a fault of the circuit's function, which gear integration carries through in every run so far. Gear's L-stable order 2 damps the fastest nodes (the PSP devices' internal gate nodes with ps time constants) where damped trapezoidal integration does not. Its cost is about 20% more time points. The full cause of the failed Newton step was not found.
+   ss seed 17 was rerun with xmu=0.4 and every node saved from 20.99 us. It stopped at 21.0010 us with a step of 6.25e-21 s and trouble at rfp, as in the sign-off run. The last accepted point lies where the bench LO (0.51 V at 1.08 V supply) crosses the LO buffer's input inverter, before lop moves and before cal_sar's lo input changes. No saved node alternated by more than 2 pV between the last points, so the ringing seen in earlier stalls was not the trigger here. The stall therefore sits in the Newton iteration right at the LO buffer's first switching and is not a fault of the circuit's function, which gear integration carries through in every run so far. Gear's L-stable order 2 damps the fastest nodes (the PSP devices' internal gate nodes with ps time constants) where damped trapezoidal integration does not. Its cost is about 20% more time points. A rerun of the stalled ff seed 2 (memoryless comparator) stopped again at 12.5012 us with trouble at lo. Every inner node of the LO buffer carried only the gates and junctions of minimum devices, a fraction of a fF against drivers of tens of uA, so each switched with a time constant of a few ps while the input inverter passed its threshold, and the Newton steps at that instant failed with the step cut to 6e-21 s. The run stopped at the same place without the co-simulation in the ripple runs, which also points at the buffer. With an estimated wire load of 1 fF on each of its five inner nodes, as the other nets of the schematic already carry, the same seed completed, in fewer time points than the runs that had never stalled.
 
 LO buffer sized for three times its load
    The output stage was sized for 60 fF per output, an estimate made before the quad was sized. The quad's two gates take 7 fF of charge per edge at the core's operating point, so with 15 fF of wire the real load is about 22 fF. The output PMOS is now 0.6u and the pull-down 0.15u/0.4u. Over 20 seeds the crossings lie between 0.71 and 0.80 vdd at every corner, and the whole mixer gives 14.71 dB at tt.
@@ -245,6 +248,39 @@ A set bit raises the current into ifn at every corner, as the search's sign conv
 The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns.
 
 The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the free clock after done. From the kit's typical Liberty this is estimated at about 1.4 uA, over the 0.5 uA line of the budget and well inside the 36 uA limit. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it.
+
+Calibration with the comparator without memory
+----------------------------------------------
+
+The 60 mismatch runs of the mixer were made with the comparator without memory on the schematic core (``signoff sim signoff/gopmix.toml mixer --corner C --samples 20`` at tt, ss and ff, gear integration, seeds 1 to 20). ff seed 2 stopped at an LO edge, so ff holds 19 seeds.
+
+.. list-table:: offset at the output, magnitudes in mV, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Before, mean / worst
+     - After, mean / worst (seed)
+     - Ends further from zero
+     - Expected from the comparator's offset
+   * - tt
+     - 1.42 / 3.47
+     - 0.88 / 2.16 (15)
+     - 5 of 20
+     - 4.9
+   * - ss
+     - 2.07 / 5.01
+     - 0.76 / 1.99 (20)
+     - 4 of 20
+     - 2.6
+   * - ff
+     - 0.89 / 2.17
+     - 1.23 / 3.35 (12)
+     - 11 of 19
+     - 10.1
+
+The expected count is the sum over the seeds of the chance that the comparator's offset (its mean and sigma at that corner from the comparator's 20 seeds) plus a uniform error of half an LSB exceeds the seed's offset before calibration. 20 seeds of 59 ended further from zero, against 17.6 expected from the comparator's offset alone, so no memory or dead band beyond that offset is left in the search. With the comparator of the first circuit the same seeds gave the same worst figures (2.16 mV at tt seed 15, 2.18 mV at ss seed 15, 3.35 mV at ff seed 12), and 20 of 60 ended further from zero: the remembered kick, at most 0.08 mV at ff, had not moved the final codes of those seeds.
+
+Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the search converging on a point about 3 mV from zero, consistent with a comparator offset of about 2.9 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
 
 Layout of the Gilbert core
 --------------------------
