@@ -82,8 +82,8 @@ The last column says what has run so far, and whether each run simulated the sch
    * - V1
      - 3 of 63 mixer runs (ss seed 17, ff seeds 10 and 14) stop with timestep too small about 1 ns into an LO edge, so offset_trimmed has no value. Each change of options or netlist moved the stall to other seeds.
      - high
-     - Gear integration of order 2 in place of damped trapezoidal integration, with the 5 ns largest step kept. Hysteresis on cal_sar's input bridges was tried and dropped. The cause is found only as far as the Newton step at the LO buffer's first switching, and it occurs without the co-simulation too.
-     - Full sets of 63 mixer runs per netlist, recorded in the design notes: the first circuit's (63 of 63 with gear), the one with the comparator without memory, and the one with the extracted core (the CI run). Ripple runs without logic stopped in 6 of 200 with gear and 5 ns steps, so the stall is not gone from the netlist.
+     - The stalls sit where the LO buffer's input inverter switches, whose inner nodes held only minimum-device gates and switched in a few ps. They now carry estimated wire loads of 1 fF each, with gear integration of order 2 and the 5 ns largest step kept. Hysteresis on cal_sar's input bridges was tried and dropped.
+     - Full sets of 63 mixer runs per netlist, recorded in the design notes: with gear alone, the first circuit's netlist completed 63 of 63 and the one with the comparator without memory 62 of 63 (ff seed 2), and ripple runs without logic stopped in 6 of 200. With the wire loads, the stalled seed completed, and the full sets on the schematic and on the extracted core (the CI run) are in the design notes. The first circuit's netlist has not been rerun with the wire loads.
    * - V2
      - Each strobe steps ifp - ifn by 0.3 to 1 mV, which the IF nodes (0.43 us) and the preamplifier outputs (0.17 us) remember across the 0.19 us between strobes. The memory opposes the last decision, the votes tie, and 18 of 57 calibrations end further from zero.
      - high
