@@ -93,7 +93,7 @@ Switching mismatch off moves the other draws
    An instance with ``mm_ok=0`` draws no random numbers, so every later instance takes another draw, as a three-device test showed. In the ripple bench each switched device is followed by a shorted copy with the opposite switch. Seed 18 with every group on then gave the mixer's own untrimmed offset (3.200 mV).
 
 Stalls at LO edges without any logic
-   6 of 200 ripple runs (gear integration, no d_cosim, bridge or clock) stopped with timestep too small about 1.1 ns into an LO edge, where the LO buffer's input inverter switches. The two logs kept show tt seed 3 (tail group) at 9.50112 us on rfp and seed 5 (pair group) at 5.00105 us on ibias. All six completed with a largest step of 2.5 ns. The stall therefore lies in the analog netlist at the LO buffer's first switching and not in the co-simulation. The mixer keeps its 5 ns step, and this stays open.
+   6 of 200 ripple runs (gear integration, no d_cosim, bridge or clock) stopped with timestep too small about 1.1 ns into an LO edge, where the LO buffer's input inverter switches. The two logs kept show tt seed 3 (tail group) at 9.50112 us on rfp and seed 5 (pair group) at 5.00105 us on ibias. All six completed with a largest step of 2.5 ns. The stall therefore lies in the analog netlist at the LO buffer's first switching and not in the co-simulation. The mixer keeps its 5 ns step, and the LO buffer's inner nodes now carry wire loads (see the attempts above). The ripple runs have not been repeated with them.
 
 Input pair headroom at the crossings
    The input pair's least drain-source voltage is 0.090 V at ss, 85 C and 1.08 V with wcs passives, 0.094 V at ff, 85 C and 1.08 V with wcs, and 0.098 V at the same point with bcs, under the 0.12 V of 4 U_T at 85 C. The gain there is 9.93 dB or more, so no row is missed, but this is the core's least margin.
