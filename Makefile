@@ -85,4 +85,4 @@ clean:
 
 plots: $(VENV)/installed
 	$(PYTHON) -m measure.plots build/signoff/gopmix/spec/mixer/tt/mixer.dat \
-	  --label "schematic, tt, nominal matching" --out doc/figures
+	  --label "extracted core, tt, nominal matching" --out doc/figures

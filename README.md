@@ -18,25 +18,30 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the
 
 ## Results
 
-All figures come from one run of `signoff run signoff/gopmix.toml` (the CI run of this revision, SIGNOFF OPEN), the whole mixer simulated in ngspice from the schematics (not from an extracted layout), with the calibration logic running. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
+All figures in this table come from one run of `bash .ci/run` on a clean clone of this revision's circuit (the sign-off of `signoff/gopmix.toml`, SIGNOFF OPEN, and of `signoff/gilbert_core.toml`, SIGNOFF PASS). The whole mixer is simulated in ngspice with the calibration logic running, with gilbert_core from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such mixed figures "on the schematic", because not every block is drawn. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner, and all 63 mixer runs completed. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
 
 | Figure (row) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Conversion gain, calibrated (function_tt, conversion_gain) | at least 8 dB | 14.71 dB | 18.64 dB | 10.42 dB | met on the schematic |
-| Output offset after calibration, worst seed (offset_trimmed) | at most 8 mV | 2.16 mV (20 seeds) | 2.19 mV (19 seeds) | 3.35 mV (18 seeds) | not measured: 3 of 60 runs stalled, pending |
-| Output offset after calibration, stretch (offset_trimmed_3mv) | at most 3 mV | 2.16 mV | 2.19 mV | 3.35 mV | stretch, missed at ff in the completed runs |
-| Output offset before calibration, worst seed (offset_untrimmed) | reported | 3.47 mV | 5.01 mV | 2.17 mV | reported |
-| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | met on the schematic |
-| LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 124.3 dB | 84.1 dB | 114.7 dB | met on the schematic |
-| LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 25.3 dB | 28.3 dB | 22.3 dB | reported |
+| Conversion gain, calibrated (function_tt, conversion_gain) | at least 8 dB | 14.70 dB | 18.62 dB | 10.42 dB | met, extracted core |
+| Output offset after calibration, worst seed (offset_trimmed) | at most 8 mV | 1.24 mV | 1.61 mV | 2.19 mV | met, extracted core |
+| Output offset after calibration, stretch (offset_trimmed_3mv) | at most 3 mV | 1.24 mV | 1.61 mV | 2.19 mV | stretch, met |
+| Output offset before calibration, worst seed (offset_untrimmed) | reported | 3.60 mV | 5.14 mV | 2.29 mV | reported |
+| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | met, extracted core |
+| LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 88.0 dB | 88.0 dB | 83.1 dB | met, extracted core |
+| LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 27.9 dB | 30.7 dB | 24.9 dB | reported |
 | Input-referred noise at 100 kHz, .noise estimate (input_noise) | at most 80 nV/rtHz | 23.4 | 20.2 | 26.1 | met on the schematic |
-| Supply current (supply_current) | at most 36 uA at tt | 18.34 uA | 17.03 uA | 19.49 uA | met on the schematic (tt) |
+| Supply current (supply_current) | at most 36 uA at tt | 18.33 uA | 17.02 uA | 19.49 uA | met, extracted core (tt) |
 | Model against transistors (model_agreement) | at most 1 dB | | | | not built, pending |
 | Logic bench, reset test, stock flow (logic_bench, logic_reset, flow_*) | 0 failures, no negative slack | | | | not built, pending |
+| Comparator kick memory (comparator_memory, the project's own) | at most 0.03 mV | 0.0008 mV | 0.00001 mV | 0.0012 mV | met on the schematic |
+| Sign of every trim DAC bit (dac_polarity, the project's own) | at least 1 | 1 | 1 | 1 | met on the schematic |
+| Core conversion gain (core_conversion_gain, analog configuration) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | met, extracted core |
 
-The nominal figures come from the runs at each corner without mismatch. The seed figures come from the 20 mismatch runs at each corner, of which 3 stopped in ngspice with "timestep too small" at an LO edge (ss seed 17, ff seeds 10 and 14), so the seed columns hold the runs that completed. The sign-off tool gives a row no value when any of its runs fails, so offset_trimmed stands in the pending list. The stall and the options tried against it are described in the design notes. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification.
+The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.14 mV before calibration and at most 2.19 mV after it, and 11 seeds end further from zero than they started, against 14.6 expected from the comparator's own offset, which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis, and the noise bench simulates the schematic core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
 
-Conversion gain and LO rejection are required on the extracted core. The core is not drawn yet, so both rows are met on the schematic only and the layout stands in the pending list. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
+The extracted core changes the mixer's figures as below. The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same revision. The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
+
+SCHEMATIC_TABLE
 
 ![Differential output over the whole mixer run](doc/figures/mixer_transient.png)
 
@@ -93,7 +98,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 
 The kit's DRC deck, as `signoff` runs it, flags LU.b only for an N+ polygon no part of which lies within 20 um of a p-tie, while the specification asks that every part does. `layout/lu_b.py` therefore measures it (N+ active outside the n-well, minus the p-ties grown by 20 um, must be empty), runs in CI on the drawn core, and stands in the pending list with a reason that starts with 'tool:'. Its tests flag a strip tied only at its two ends and an area 22 um from any tie.
 
-The deck measures the wide-metal spacing as the specification words it, with the wide part found by shrinking and growing by half the width and the spacing checked over a parallel run, so the project has no script of its own for those rules. The core's DRC log of the analog sign-off run shows each of them executed, in `build/signoff/gilbert_core/drc/back.log`: "Executing rule M1.e" and "Executing rule M1.f", "Executing rule M2.e" to "Executing rule M5.f" for Metal2 to Metal5, and "Executing rule TM2.bR". The LU.b rule of the deck shows as "Executing rule LU.b" in `front.log` of the same folder.
+The deck measures the wide-metal spacing as the specification words it, with the wide part found by shrinking and growing by half the width and the spacing checked over a parallel run, so the project has no script of its own for those rules. The core's DRC log of the analog sign-off run shows each of them executed, in `build/signoff/gilbert_core/drc/back.log` of the CI run above: "Executing rule M1.e" and "Executing rule M1.f" (lines 354 and 355), "Executing rule M2.e" (line 361) to "Executing rule M5.f" (line 380) for Metal2 to Metal5, and "Executing rule TM2.bR" (line 428). The deck's own LU.b shows as "Executing rule LU.b" in line 414 of `front.log` in the same folder.
 
 ## Not built yet
 
