@@ -282,6 +282,34 @@ The expected count is the sum over the seeds of the chance that the comparator's
 
 Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the search converging on a point about 3 mV from zero, consistent with a comparator offset of about 2.9 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
 
+The CI run of the extracted core, with the comparator without memory and the wire loads of the LO buffer, completed all 63 mixer runs (``bash .ci/run`` on a clean clone, ``signoff run signoff/gopmix.toml``). The extraction gives every finger its own mismatch draw, so its seeds are not the schematic's seeds.
+
+.. list-table:: offset at the output, magnitudes in mV, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Before, mean / worst
+     - After, mean / worst (seed)
+     - Ends further from zero
+     - Expected from the comparator's offset
+   * - tt
+     - 1.53 / 3.60
+     - 0.58 / 1.24 (12)
+     - 3 of 20
+     - 3.5
+   * - ss
+     - 2.23 / 5.14
+     - 0.47 / 1.61 (12)
+     - 1 of 20
+     - 1.5
+   * - ff
+     - 0.96 / 2.29
+     - 0.79 / 2.19 (13)
+     - 7 of 20
+     - 9.6
+
+Every seed ends within the residual budget of 3.2 mV and the stretch row's 3 mV, every seed that starts above 3.2 mV ends inside it, and 11 of 60 end further from zero against 14.6 expected from the comparator's offset.
+
 Layout of the Gilbert core
 --------------------------
 
