@@ -22,16 +22,16 @@ $(VENV)/installed: requirements.txt
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-sim: cosim $(VENV)/installed
+sim: cosim layout $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
-mc: cosim $(VENV)/installed
+mc: cosim layout $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples $(SEEDS)
 
-noise: $(VENV)/installed
+noise: layout $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) noise --corner $(CORNER)
 
-benches: cosim $(VENV)/installed
+benches: cosim layout $(VENV)/installed
 	for bench in core load_ac rhigh_noise trim_dac lo_buffer comparator comparator_kick cal_sar; do \
 	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
@@ -40,7 +40,7 @@ BLOCK_BENCHES ?= comparator comparator_kick trim_dac lo_buffer
 BLOCK_CORNERS ?= tt ss ff
 JOBS ?= 2
 
-blocks-mc: $(VENV)/installed
+blocks-mc: layout $(VENV)/installed
 	for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SEEDS) -j $(JOBS) \
 	    --out build/blocks-mc/$$bench-$$corner || exit 1; done; done
