@@ -73,10 +73,10 @@ Stalls at LO edges, attempts since
         - 62 of 63 completed. ff seed 2 stopped at 12.5012 us with trouble at lo, the LO buffer's input, 1.2 ns into an LO edge.
       * - Estimated wire loads of 1 fF on the five inner nodes of the LO buffer, with gear integration
         - memoryless comparator
-        - ff seed 2, which had stopped, completed in 52,593 time points. The full set is in the run time section.
+        - ff seed 2, which had stopped, completed in 52,593 time points. The full set completed 21 of 21 at tt and ss and 20 of 21 at ff: ff seed 17 stopped at 16.9999 us, 0.1 ns before an LO edge that falls together with a falling clock edge. Not found further.
       * - The same
         - extracted core
-        - see the sign-off run in the README
+        - 63 of 63 in the CI run (``bash .ci/run`` on a clean clone, extracted core).
 
    ss seed 17 was rerun with xmu=0.4 and every node saved from 20.99 us. It stopped at 21.0010 us with a step of 6.25e-21 s and trouble at rfp, as in the sign-off run. The last accepted point lies where the bench LO (0.51 V at 1.08 V supply) crosses the LO buffer's input inverter, before lop moves and before cal_sar's lo input changes. No saved node alternated by more than 2 pV between the last points, so the ringing seen in earlier stalls was not the trigger here. The stall therefore sits in the Newton iteration right at the LO buffer's first switching and is not a fault of the circuit's function, which gear integration carries through in every run so far. Gear's L-stable order 2 damps the fastest nodes (the PSP devices' internal gate nodes with ps time constants) where damped trapezoidal integration does not. Its cost is about 20% more time points. A rerun of the stalled ff seed 2 (memoryless comparator) stopped again at 12.5012 us with trouble at lo. Every inner node of the LO buffer carried only the gates and junctions of minimum devices, a fraction of a fF against drivers of tens of uA, so each switched with a time constant of a few ps while the input inverter passed its threshold, and the Newton steps at that instant failed with the step cut to 6e-21 s. The run stopped at the same place without the co-simulation in the ripple runs, which also points at the buffer. With an estimated wire load of 1 fF on each of its five inner nodes, as the other nets of the schematic already carry, the same seed completed, in fewer time points than the runs that had never stalled.
 
@@ -252,7 +252,7 @@ The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the fre
 Calibration with the comparator without memory
 ----------------------------------------------
 
-The 60 mismatch runs of the mixer were made with the comparator without memory on the schematic core (``signoff sim signoff/gopmix.toml mixer --corner C --samples 20`` at tt, ss and ff, gear integration, seeds 1 to 20). ff seed 2 stopped at an LO edge, so ff holds 19 seeds.
+The 60 mismatch runs of the mixer were made with the comparator without memory on the schematic core, before the LO buffer's wire loads were added (``signoff sim signoff/gopmix.toml mixer --corner C --samples 20`` at tt, ss and ff, gear integration, seeds 1 to 20). ff seed 2 stopped at an LO edge, so ff holds 19 seeds.
 
 .. list-table:: offset at the output, magnitudes in mV, schematic
    :header-rows: 1
@@ -281,6 +281,8 @@ The 60 mismatch runs of the mixer were made with the comparator without memory o
 The expected count is the sum over the seeds of the chance that the comparator's offset (its mean and sigma at that corner from the comparator's 20 seeds) plus a uniform error of half an LSB exceeds the seed's offset before calibration. 20 seeds of 59 ended further from zero, against 17.6 expected from the comparator's offset alone, so no memory or dead band beyond that offset is left in the search. With the comparator of the first circuit the same seeds gave the same worst figures (2.16 mV at tt seed 15, 2.18 mV at ss seed 15, 3.35 mV at ff seed 12), and 20 of 60 ended further from zero: the remembered kick, at most 0.08 mV at ff, had not moved the final codes of those seeds.
 
 Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the search converging on a point about 3 mV from zero, consistent with a comparator offset of about 2.9 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
+
+The same set with the LO buffer's wire loads gave the same worst figures (2.16, 1.99 and 3.35 mV at tt, ss and ff) and the same count of seeds ending further from zero, with ff seed 17 lost to the stall above.
 
 The CI run of the extracted core, with the comparator without memory and the wire loads of the LO buffer, completed all 63 mixer runs (``bash .ci/run`` on a clean clone, ``signoff run signoff/gopmix.toml``). The extraction gives every finger its own mismatch draw, so its seeds are not the schematic's seeds.
 

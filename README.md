@@ -41,7 +41,16 @@ The nominal figures come from the runs at each corner without mismatch, the seed
 
 The extracted core changes the mixer's figures as below. The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same revision. The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
 
-SCHEMATIC_TABLE
+| Figure | Schematic tt / ss / ff | Extracted tt / ss / ff |
+|---|---|---|
+| Conversion gain, nominal | 14.71 / 18.64 / 10.42 dB | 14.70 / 18.62 / 10.42 dB |
+| LO component below the IF tone, nominal | 113.9 / 84.3 / 127.9 dB | 88.0 / 88.0 / 83.1 dB |
+| LO component below the IF tone, worst seed | 25.3 / 28.3 / 22.3 dB | 27.9 / 30.7 / 24.9 dB |
+| Offset before calibration, nominal | 0.28 / 0.32 / 0.18 mV | 0.44 / 0.52 / 0.29 mV |
+| Offset before calibration, worst seed | 3.47 / 5.01 / 2.17 mV | 3.60 / 5.14 / 2.29 mV |
+| Offset after calibration, worst seed | 2.16 / 1.99 / 3.35 mV | 1.24 / 1.61 / 2.19 mV |
+
+The gain moves by 0.02 dB at most. The layout's unequal coupling from lop and lon to ifp and ifn (0.06 to 0.14 fF) sets the nominal LO rejection, which on the symmetric schematic is limited only by numerical noise. In the schematic set, ff seed 17 stopped at an LO edge, so its ff seed figures hold 19 seeds (see the design notes).
 
 ![Differential output over the whole mixer run](doc/figures/mixer_transient.png)
 
