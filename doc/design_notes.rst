@@ -620,7 +620,7 @@ Crossings
      - 15.11
      - 13.23
 
-The noise bench simulates the schematic core in both tables. On the extracted core the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en.
+Every bench of the second table, noise included, simulates the extracted core. On the extracted core the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en.
 
 With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is a design failure noted above. The crossings ran on the extracted core with the comparator of the first circuit, before the comparator without memory.
 

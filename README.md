@@ -29,7 +29,7 @@ All figures in this table come from one run of `bash .ci/run` on a clean clone o
 | Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | met, extracted core |
 | LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 88.0 dB | 88.0 dB | 83.1 dB | met, extracted core |
 | LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 27.9 dB | 30.7 dB | 24.9 dB | reported |
-| Input-referred noise at 100 kHz, .noise estimate (input_noise) | at most 80 nV/rtHz | 23.4 | 20.2 | 26.1 | met on the schematic |
+| Input-referred noise at 100 kHz, .noise estimate (input_noise) | at most 80 nV/rtHz | 23.4 | 20.2 | 26.1 | met, extracted core |
 | Supply current (supply_current) | at most 36 uA at tt | 18.33 uA | 17.02 uA | 19.49 uA | met, extracted core (tt) |
 | Model against transistors (model_agreement) | at most 1 dB | | | | not built, pending |
 | Logic bench, reset test, stock flow (logic_bench, logic_reset, flow_*) | 0 failures, no negative slack | | | | not built, pending |
@@ -37,7 +37,7 @@ All figures in this table come from one run of `bash .ci/run` on a clean clone o
 | Sign of every trim DAC bit (dac_polarity, the project's own) | at least 1 | 1 | 1 | 1 | met on the schematic |
 | Core conversion gain (core_conversion_gain, analog configuration) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | met, extracted core |
 
-The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.14 mV before calibration and at most 2.19 mV after it, and 11 seeds end further from zero than they started, against 14.6 expected from the comparator's own offset, which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis, and the noise bench simulates the schematic core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
+The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.14 mV before calibration and at most 2.19 mV after it, and 11 seeds end further from zero than they started, against 14.6 expected from the comparator's own offset, which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis The noise bench, like the mixer bench, simulates the extracted core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation (an estimate of its clock current after done is in the design notes).
 
 The extracted core changes the mixer's figures as below. The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same revision. The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
 
