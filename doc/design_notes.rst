@@ -280,7 +280,7 @@ The 60 mismatch runs of the mixer were made with the comparator without memory o
 
 The expected count is the sum over the seeds of the chance that the comparator's offset (its mean and sigma at that corner from the comparator's 20 seeds) plus a uniform error of half an LSB exceeds the seed's offset before calibration. 20 seeds of 59 ended further from zero, against 17.6 expected from the comparator's offset alone, so no memory or dead band beyond that offset is left in the search. With the comparator of the first circuit the same seeds gave the same worst figures (2.16 mV at tt seed 15, 2.18 mV at ss seed 15, 3.35 mV at ff seed 12), and 20 of 60 ended further from zero: the remembered kick, at most 0.08 mV at ff, had not moved the final codes of those seeds.
 
-Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the search converging on a point about 3 mV from zero, consistent with a comparator offset of about 2.9 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
+Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the trial offsets at -0.9, -7.8, -4.3, -2.6, -3.2 and -3.3 mV over the six bits and a final -3.35 mV with 4.9 mV of ripple, so the search converges on a point about 3 mV from zero. That is consistent with a comparator offset of 2.5 to 3 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
 
 The same set with the LO buffer's wire loads gave the same worst figures (2.16, 1.99 and 3.35 mV at tt, ss and ff) and the same count of seeds ending further from zero, with ff seed 17 lost to the stall above.
 
