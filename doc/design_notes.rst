@@ -629,4 +629,4 @@ Run time
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The run saves only the five nodes that the measurement reads.
 
-The whole of ``.ci/run`` on a clean clone, with both configurations side by side and the three planted faults, took 2109 s of wall time on 8 cores, with another set of 63 mixer runs at the lowest priority beside it. The mixer runs of the models configuration took 2060 s of that, and the checks of the analog configuration (DRC, LVS, extraction, three core runs and two layout faults) report under a minute of their own time in all. The lock was not compared in that run, because the clean clone had no lock beside it.
+The whole of ``.ci/run`` on a clean clone, with both configurations side by side and the three planted faults, took 2109 s of wall time on 8 cores, with another set of 63 mixer runs at the lowest priority beside it. The mixer runs of the models configuration took 2060 s of that, and the checks of the analog configuration (DRC, LVS, extraction, three core runs and two layout faults) report under a minute of their own time in all. The lock was not compared in that run, because the clean clone had no lock beside it. A second run on a later clean clone with the lock beside it and nothing else running took 2120 s, compared the lock, and gave the same figures in every row.

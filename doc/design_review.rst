@@ -123,7 +123,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The CI budget was set bench by bench, and the added benches and a second configuration run after the first bring CI past 30 min.
      - medium
      - The budget is set for the whole, and the analog configuration runs beside the models configuration in .ci/run.
-     - One ss mixer run on the extracted core takes 216 s of one thread, over its 2 min, and stands in the pending list. The whole CI took 2109 s on 8 cores with the three planted faults that exist so far. Both are recorded in the design notes.
+     - One ss mixer run on the extracted core takes 216 s of one thread, over its 2 min, and stands in the pending list. The whole CI took 2109 and 2120 s on 8 cores with the three planted faults that exist so far, over the 30 min aim, and mixer_time in the pending list records it. Both are recorded in the design notes.
    * - V10
      - A dummy with only its gate tied is an extra device to LVS. A circuit fault that the model's fit follows leaves model_agreement met.
      - medium
