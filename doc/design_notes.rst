@@ -312,6 +312,8 @@ The CI run of the extracted core, with the comparator without memory and the wir
 
 Every seed ends within the residual budget of 3.2 mV and the stretch row's 3 mV, every seed that starts above 3.2 mV ends inside it, and 11 of 60 end further from zero against 14.6 expected from the comparator's offset.
 
+The worst of them, ff seed 13, moves the wrong way, from -0.72 mV to +2.21 mV. Its IF waveform (read from the CI run's ``mixer.dat``) shows 2.4 mV of ripple and trial offsets of -1.06, +5.70, +2.30, +0.57, +1.47 and +1.88 mV over the six bits. The search decided -1.06 and +0.57 mV as negative and +2.30 mV as positive, so it steered correctly onto a comparator threshold about 2 mV from zero, with no kick or memory left in the path. The cause is the comparator's offset, over its budget at ff (1.15 mV sigma), and it stays open with that item in the pending list until the comparator's dominant device group is found and resized.
+
 Layout of the Gilbert core
 --------------------------
 
