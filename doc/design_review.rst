@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. No limit was eased.
+The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. Once the whole specification was built and signed off, a clean clone's sign-off run, its netlists and the waveforms of its nominal and worst seeds were read, and the plan for power-down and the I/Q pair was read as well, which added the cases numbered W. No limit was eased.
 
 The last column says what has run so far, and whether each run simulated the schematics or the extracted core.
 
@@ -129,3 +129,73 @@ The last column says what has run so far, and whether each run simulated the sch
      - medium
      - Every dummy has gate, source and drain on its bulk rail. The model-moving fault is to be caught by a project row on the model's own gain.
      - LVS of the drawn core matches with the dummies dropped (signoff run of the analog configuration). The planted IF capacitor ten times too large moves model and transistors together (gain error at most 0.15 dB) and fails the project row model_gain at tt and ff (7.75 and 6.67 dB on the model), in the fault run of the models configuration.
+   * - W1
+     - The logic bench types in r_load, c_if, i_lsb and the DAC's sign from older schematic runs, while the model bench of the same run fits other values, and its ripple check compares the model with the target it was scaled to, so it cannot fail.
+     - high
+     - The logic bench runs its block decks at tt itself, fits the model from them, and sweeps the ripple from none to 1.5 times a named seed's, with a ripple margin row.
+     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+   * - W2
+     - The LO watchdog's eight flip-flops stay on the free clock after done and draw 3.99 uA, so the clock gate saves almost nothing.
+     - high
+     - The watchdog runs only while searching, and a project row holds the logic's current after done at 0.5 uA from the flow's power report.
+     - Not built yet. It comes with the power-down. clock_current stays in the pending list.
+   * - W3
+     - The comparator, trim DAC, bias, load and LO buffer carry no wire capacitance on their internal nets, nor do lop and lon between the LO buffer and the core.
+     - medium
+     - Every internal net of an undrawn block and every wire between blocks carries 0.15 fF per um of its estimated length, at least 1 fF.
+     - WIRES_RUN
+   * - W4
+     - The comparator's preamplifier takes its load gates from the resistive midpoint of its own outputs, a common-mode loop that had no stability row.
+     - medium
+     - A locked row, comparator_stability, holds the loop's phase margin at 45 degrees or more at every corner.
+     - LOOP_RUN
+   * - W5
+     - The fitted model has no ripple or offset current, so its LO and carrier feedthrough records are solver residue.
+     - medium
+     - Both currents are fitted to a named transistor seed, or the records are dropped.
+     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+   * - W6
+     - With the LO 10 us late, done rises 52.19 us after en, because the wait restarts when the LO appears, and the CI row counts clocks that no case stretches.
+     - medium
+     - The wait counts clocks and LO periods in parallel, and each bit settles for a time scaled to its trial step.
+     - Not built yet. It comes with the power-down. late_lo stays in the pending list.
+   * - W7
+     - The comparator, kick, DAC and LO buffer benches take the IF common mode and the load from the supply alone, so at the fast, hot, 1.08 V crossing they run at the ss operating point.
+     - low
+     - Each block bench takes its operating point from a reference instance of the core in its own deck.
+     - CROSSINGS_RUN
+   * - W8
+     - The comparator's offset sigma is 0.75, 0.70 and 1.15 mV at tt, ss and ff, over its 0.6 mV budget.
+     - medium
+     - OFFSET_FIX
+     - OFFSET_RUN
+   * - W9
+     - At code 100000 and nominal matching the differential output stays within one step of zero through a power-down, so a wake-up bench at nominal matching cannot fail on it.
+     - high
+     - The wake-up is measured in the mixer bench on every corner and seed, against that run's own trimmed value.
+     - Not built yet. It comes with the power-down.
+   * - W10
+     - A bench current from a PMOS mirror whose input branch sits on the bench's supply counts the bench current twice and reads 1 uA in power-down.
+     - medium
+     - The mirror's output device sits on the bench's supply and its input branch on a source of its own.
+     - Not built yet. It comes with the power-down.
+   * - W11
+     - The I/Q pair had no power-down for its divider, doubles the bias cell's wake-up slews, and its seeded calibrations would not fit the CI budget.
+     - high
+     - pd stops the divider's input, the bias gets a wake-up boost or one cell per path, and the corner runs hold the codes.
+     - Not built yet. It comes with the I/Q pair.
+   * - W12
+     - The logic bench's cases expected 224 clocks and a new search after an LO lost after done, which the new timing and watchdog contradict.
+     - medium
+     - The cases follow the new sequence and add power-down.
+     - Not built yet. It comes with the power-down.
+   * - W13
+     - Figures copied by hand into the README disagree with the results table, and the datasheet names a removed clock buffer.
+     - low
+     - The README's results table is written by the datasheet's generator from the same results file.
+     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+   * - W14
+     - Mixer runs of seeds and input waveforms that CI does not run still stop at LO edges, 1.4 ns into a falling edge, so the cause of V1 was never found.
+     - high
+     - The cause is to be found in the circuit or the deck, and the datasheet is to state the input waveforms' tolerances, with the mixer run at their edges.
+     - Not built yet. It comes with the power-down, with the mixer's run time.
