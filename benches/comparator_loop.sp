@@ -86,7 +86,7 @@ else
 end
 
 * second-order figures that the margin implies, for an integrator and one pole
-if (unity_hz gt 0) and negative_feedback
+if (unity_hz gt 0) and negative_feedback and (phase_margin_deg lt 90)
   let margin_rad = phase_margin_deg * pi / 180
   let quality_from_margin = sqrt(cos(margin_rad)) / sin(margin_rad)
   let pole_from_margin_mhz = unity_mhz * quality_from_margin * tan(margin_rad)
