@@ -81,22 +81,22 @@ if (unity_hz gt 0) and negative_feedback
   let phase_margin_deg = 180 + unity_phase_deg
   echo "unity_gain_mhz = $&unity_mhz"
   echo "phase_margin_deg = $&phase_margin_deg"
+
+* second-order figures that the margin implies, for an integrator and one pole
+  if phase_margin_deg lt 90
+    let margin_rad = phase_margin_deg * pi / 180
+    let quality_from_margin = sqrt(cos(margin_rad)) / sin(margin_rad)
+    let pole_from_margin_mhz = unity_mhz * quality_from_margin * tan(margin_rad)
+    echo "quality_from_margin = $&quality_from_margin"
+    echo "pole_from_margin_mhz = $&pole_from_margin_mhz"
+  end
 else
   echo "no unity-gain crossing of a negative-feedback loop, no phase margin"
 end
 
-* second-order figures that the margin implies, for an integrator and one pole
-if (unity_hz gt 0) and negative_feedback and (phase_margin_deg lt 90)
-  let margin_rad = phase_margin_deg * pi / 180
-  let quality_from_margin = sqrt(cos(margin_rad)) / sin(margin_rad)
-  let pole_from_margin_mhz = unity_mhz * quality_from_margin * tan(margin_rad)
-  echo "quality_from_margin = $&quality_from_margin"
-  echo "pole_from_margin_mhz = $&pole_from_margin_mhz"
-end
-
 * closed-loop response of the load gates to the tail injection, against 1 Hz.
-* Its peaking also holds a zero of the tail path near the crossover, so the
-* python bench checks the margin against the response's fitted poles.
+* Its peaking also holds a zero of the injection's own path near the crossover,
+* so benches/comparator_loop.py checks the margin against its fitted poles.
 let closed = mag(v(gates))
 let closed = closed / closed[0]
 let peak_index = 0
