@@ -42,6 +42,8 @@ cnextn ifn 0 2p
 cwire_ifp ifp 0 30f
 cwire_ifn ifn 0 30f
 cwire_lo lo 0 50f
+cwire_lop lop 0 10.5f
+cwire_lon lon 0 10.5f
 
 .tran 5n 10u 0 5n
 

@@ -1,5 +1,13 @@
 .subckt bias vdd vss ibias vtail vbp
 
+* estimated wire loads inside the cell, 25 um by 15 um
+* ibias from the pin to the diode drain, the filter and the decoupling cap, 15 um
+cwire_ibias ibias vss 2.25f
+* vtail across the diode and copy gates to the pin, 12 um
+cwire_vtail vtail vss 1.8f
+* vbp from the copy drain to the reference diode and the pin, 10 um
+cwire_vbp vbp vss 1.5f
+
 * tail reference, 1 uA
 xdiode ibias vtail vss vss sg13_lv_nmos w=4u l=4u ng=1
 * 11 kohm carries no dc current, so vtail equals the diode drain and is filtered

@@ -11,6 +11,16 @@ xrn2 loadn1 loadn2 vss rhigh w=2u l=16.86u b=0
 xrn3 loadn2 loadn3 vss rhigh w=2u l=16.86u b=0
 xrn4 loadn3 ifn vss rhigh w=2u l=16.86u b=0
 
+* estimated wire loads at the segment joints
+* The strips lie in the order p n n p p n n p at a 3 um pitch, so the joints
+* span one or three pitches: 10 um or 4 um of Metal1 with the contact heads.
+cwire_loadp1 loadp1 vss 1.5f
+cwire_loadp2 loadp2 vss 1f
+cwire_loadp3 loadp3 vss 1.5f
+cwire_loadn1 loadn1 vss 1f
+cwire_loadn2 loadn2 vss 1.5f
+cwire_loadn3 loadn3 vss 1f
+
 * if pole, 3.35 pF across the outputs, 380 kHz with 2 pF per side
 * two halves in opposite orientation keep the plate parasitics equal on ifp and ifn
 xcifp ifp ifn cap_cmim w=33.4u l=33.4u

@@ -23,6 +23,11 @@ cwire_rfn rfn vss 20f
 cwire_ifp ifp vss 30f
 cwire_ifn ifn vss 30f
 
+* lo buffer centred on the core's top edge, 70 um round to each of the core's
+* side pins, so that lop and lon stay mirror images
+cwire_lop lop vss 10.5f
+cwire_lon lon vss 10.5f
+
 * bias lines to the core, dac and comparator, 170 um
 cwire_vtail vtail vss 25f
 cwire_vbp vbp vss 25f

@@ -1,11 +1,14 @@
 .subckt lo_buffer vdd vss lo lop lon
 
-* estimated wire loads, about 7 um of Metal1 per inner node
-* Without them the inner nodes hold only the gates of minimum devices, time
-* constants of a few ps, and some mixer runs stopped at an LO edge.
+* estimated wire loads
+* The two paths lie in mirrored rows with the input inverter between them, so a
+* runs 6 um to both rows, b1 and b2 each 7 um along a row and across to the
+* keeper's other half, and c1 and c2 2 um, which leaves c1, c2 and a at the 1 fF
+* floor. Without the loads the inner nodes hold only the gates of minimum
+* devices, time constants of a few ps, and some mixer runs stopped at an LO edge.
 cwire_a a vss 1f
-cwire_b1 b1 vss 1f
-cwire_b2 b2 vss 1f
+cwire_b1 b1 vss 1.05f
+cwire_b2 b2 vss 1.05f
 cwire_c1 c1 vss 1f
 cwire_c2 c2 vss 1f
 
@@ -37,7 +40,9 @@ xc2n c2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * The output stages rise fast and fall slowly into the quad gates, so lop and
 * lon cross near 0.74 vdd on both edges and all four quad devices conduct.
-* sized for 22 fF per output: two quad gates take 7 fF of charge per edge, the wire 15 fF
+* Sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
+* The drawn core's own lop wiring (8.7 fF extracted) and the 10.5 fF wire to its
+* edge bring the load to about 26 fF.
 * pull-down 0.4u long, so the fall stays slower than the rise
 xo1p lop c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xo1n lop c1 vss vss sg13_lv_nmos w=0.15u l=0.4u
