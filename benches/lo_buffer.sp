@@ -2,10 +2,6 @@ lo_buffer crossing level, skew and supply current
 
 .param period = 1u
 
-* quad drain and source levels of the core bench at each corner
-.param vif = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.18 : 0.99)}
-.param vmix = {vdd < 1.1 ? 0.55 : (vdd > 1.3 ? 0.89 : 0.72)}
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -14,25 +10,44 @@ rlo src lo 1k
 
 xdut vdd vss lo lop lon lo_buffer
 
-* load: the quad's gates and the wire to them
-vif if 0 {vif}
-vmix mix 0 {vmix}
-vgatep lop gatep 0
-vgaten lon gaten 0
-xquadpp if gatep mix 0 sg13_lv_nmos w=1.2u l=1u ng=1
-xquadnp if gatep mix 0 sg13_lv_nmos w=1.2u l=1u ng=1
-xquadpn if gaten mix 0 sg13_lv_nmos w=1.2u l=1u ng=1
-xquadnn if gaten mix 0 sg13_lv_nmos w=1.2u l=1u ng=1
-cwire_lop lop 0 15f
-cwire_lon lon 0 15f
+* load: the wire to the core's edge, as the top level carries it, then the
+* reference core's own lop and lon
+cwire_lop lop 0 10.5f
+cwire_lon lon 0 10.5f
+vgatep lop ref_lop 0
+vgaten lon ref_lon 0
+
+* reference circuit at the corner's own operating point
+* Bias, core and load run on their own supply, with the sensor muted through its
+* 10 kOhm and the next stage on the outputs. They follow the dut in the deck, so
+* that the dut keeps its mismatch draws.
+vref_supply ref_vdd 0 {vdd}
+iref_bench ref_vdd ref_ibias 1u
+xref_bias ref_vdd 0 ref_ibias ref_vtail ref_vbp bias
+xref_core ref_vdd 0 ref_rfp ref_rfn ref_lop ref_lon ref_vtail ref_vbp ref_ifp ref_ifn gilbert_core
+vref_load ref_vdd ref_load 0
+xref_load ref_load 0 ref_ifp ref_ifn gilbert_load
+cref_nextp ref_ifp 0 2p
+cref_nextn ref_ifn 0 2p
+vref_sensor ref_sensor 0 0.65
+rref_rfp ref_sensor ref_rfp 10k
+rref_rfn ref_sensor ref_rfn 10k
+bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
 
 bdiff diff 0 v = v(lop) - v(lon)
 
 .tran 0.05n 3.1u
 
 .control
-save v(vdd) v(lo) v(lop) v(lon) v(diff) i(vdd) i(vgatep)
+save v(vdd) v(lo) v(lop) v(lon) v(diff) i(vdd) i(vgatep) v(ref_cm) v(xref_core.mixp) v(xref_core.mixn)
 run
+
+* quad drain and source levels of the reference over the last period
+meas tran if_cm_v avg v(ref_cm) from=2.1u to=3.1u
+meas tran mixp_avg avg v(xref_core.mixp) from=2.1u to=3.1u
+meas tran mixn_avg avg v(xref_core.mixn) from=2.1u to=3.1u
+let mix_v = (mixp_avg + mixn_avg) / 2
+echo "mix_v = $&mix_v"
 
 meas tran cross_rise_v find v(lop) when v(diff)=0 rise=3
 meas tran cross_fall_v find v(lop) when v(diff)=0 fall=3

@@ -1,11 +1,6 @@
 trim_dac step and polarity of every bit
 
-.param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
 .param window = 2u
-
-* load resistance of the corner, from the load_ac bench
-.param rload = {vdd < 1.1 ? 69.9k : (vdd > 1.3 ? 31.6k : 48.1k)}
-vrload load_ohms 0 {rload}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -28,17 +23,46 @@ xd3 t3 s3 vdd vss sg13g2_buf_1
 xd4 t4 s4 vdd vss sg13g2_buf_1
 xd5 t5 s5 vdd vss sg13g2_buf_1
 
-* outputs held at the IF common mode of the corner
-vifp ifp 0 {vcm}
-vifn ifn 0 {vcm}
+* outputs held at the reference's if common mode
+vifp ifp ifp_held 0
+vifn ifn ifn_held 0
+bifp ifp_held 0 v = v(ref_cm)
+bifn ifn_held 0 v = v(ref_cm)
 
 xdut vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
+
+* reference circuit at the corner's own operating point
+* Bias, core and load run on their own supply, with the sensor muted through its
+* 10 kOhm and the next stage on the outputs. They follow the dut in the deck, so
+* that the dut keeps its mismatch draws.
+vref_supply ref_vdd 0 {vdd}
+iref_bench ref_vdd ref_ibias 1u
+xref_bias ref_vdd 0 ref_ibias ref_vtail ref_vbp bias
+xref_core ref_vdd 0 ref_rfp ref_rfn ref_lop ref_lon ref_vtail ref_vbp ref_ifp ref_ifn gilbert_core
+vref_load ref_vdd ref_load 0
+xref_load ref_load 0 ref_ifp ref_ifn gilbert_load
+cref_nextp ref_ifp 0 2p
+cref_nextn ref_ifn 0 2p
+vref_sensor ref_sensor 0 0.65
+rref_rfp ref_sensor ref_rfp 10k
+rref_rfn ref_sensor ref_rfn 10k
+bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
+* lo held, which steers the quad and keeps the running common mode
+vref_lop ref_lop 0 {vdd}
+vref_lon ref_lon 0 0
 
 .tran 10n {7*window}
 
 .control
-save i(vifp) i(vifn) v(load_ohms)
+save i(vifp) i(vifn) v(ref_vdd) v(ref_ifp) v(ref_ifn) i(vref_load)
 run
+
+* common mode and load resistance of the reference
+let if_cm_v = (v(ref_ifp)[0] + v(ref_ifn)[0]) / 2
+let rload = (2 * v(ref_vdd)[0] - v(ref_ifp)[0] - v(ref_ifn)[0]) / i(vref_load)[0]
+let r_load_kohm = rload / 1e3
+echo "if_cm_v = $&if_cm_v"
+echo "r_load_kohm = $&r_load_kohm"
 
 let window = 2u
 let settle = 0.9
@@ -55,7 +79,7 @@ while bit lt 6
   let step[bit] = abs(n_set - n_clear) * 1e9
   let sign[bit] = 2 * (n_set gt n_clear) - 1
   if bit = 0
-    let lsb = (n_set - n_clear - (p_set - p_clear)) * 45e3 * 1e3
+    let lsb = (n_set - n_clear - (p_set - p_clear)) * rload * 1e3
   end
   if bit lt 5
     let lower_sum = lower_sum + step[bit]
@@ -90,8 +114,7 @@ echo "bit5_sign = $&bit5_sign"
 let bit5_step_na = step[5]
 echo "bit5_step_na = $&bit5_step_na"
 
-* output range either side of code 100000 at the corner's load, the smaller side
-let rload = v(load_ohms)[0]
+* output range either side of code 100000 at the reference's load, the smaller side
 let range_up = 2 * lower_sum * 1e-9 * rload * 1e3
 let range_down = 2 * step[5] * 1e-9 * rload * 1e3
 let trim_range_mv = (range_up + range_down - abs(range_up - range_down)) / 2
