@@ -33,6 +33,8 @@ vref_sensor ref_sensor 0 0.65
 rref_rfp ref_sensor ref_rfp 10k
 rref_rfn ref_sensor ref_rfn 10k
 bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
+* The dac is left out, because its 72 devices would nearly double the run time
+* while the quad's gates do not see the 7 to 10 mV it adds to the common mode.
 
 bdiff diff 0 v = v(lop) - v(lon)
 

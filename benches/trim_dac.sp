@@ -51,6 +51,9 @@ bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
 vref_lop ref_lop 0 {vdd}
 vref_lon ref_lon 0 0
 
+* the dac's own current at code 100000, which lifts the common mode by 7 to 10 mV
+xref_dac ref_vdd 0 ref_vbp 0 0 0 0 0 ref_vdd ref_ifp ref_ifn trim_dac
+
 .tran 10n {7*window}
 
 .control
