@@ -12,8 +12,8 @@ xrn3 loadn2 loadn3 vss rhigh w=2u l=16.86u b=0
 xrn4 loadn3 ifn vss rhigh w=2u l=16.86u b=0
 
 * estimated wire loads at the segment joints
-* The strips lie in the order p n n p p n n p at a 3 um pitch, so the joints
-* span one or three pitches: 10 um or 4 um of Metal1 with the contact heads.
+* The strips lie in the order p n n p p n n p at a 3 um pitch, so a joint spans
+* one pitch (4 um of Metal1 with the contact heads) or three (10 um).
 cwire_loadp1 loadp1 vss 1.5f
 cwire_loadp2 loadp2 vss 1f
 cwire_loadp3 loadp3 vss 1.5f
