@@ -17,37 +17,26 @@ cwire_lon lon 0 10.5f
 vgatep lop ref_lop 0
 vgaten lon ref_lon 0
 
-* reference circuit at the corner's own operating point
-* Bias, core and load run on their own supply, with the sensor muted through its
-* 10 kOhm and the next stage on the outputs. They follow the dut in the deck, so
-* that the dut keeps its mismatch draws.
-vref_supply ref_vdd 0 {vdd}
-iref_bench ref_vdd ref_ibias 1u
-xref_bias ref_vdd 0 ref_ibias ref_vtail ref_vbp bias
-xref_core ref_vdd 0 ref_rfp ref_rfn ref_lop ref_lon ref_vtail ref_vbp ref_ifp ref_ifn gilbert_core
-vref_load ref_vdd ref_load 0
-xref_load ref_load 0 ref_ifp ref_ifn gilbert_load
-cref_nextp ref_ifp 0 2p
-cref_nextn ref_ifn 0 2p
-vref_sensor ref_sensor 0 0.65
-rref_rfp ref_sensor ref_rfp 10k
-rref_rfn ref_sensor ref_rfn 10k
-bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
+* reference core at the corner's own operating point
 * The dac is left out, because its 72 devices would nearly double the run time
 * while the quad's gates do not see the 7 to 10 mV it adds to the common mode.
+.include $ROOT/benches/core_reference.spice
+vref_supply ref_vdd 0 {vdd}
+vref_load ref_vdd ref_load 0
+xreference ref_vdd ref_load ref_lop ref_lon ref_ifp ref_ifn ref_cm ref_vbp core_reference
 
 bdiff diff 0 v = v(lop) - v(lon)
 
 .tran 0.05n 3.1u
 
 .control
-save v(vdd) v(lo) v(lop) v(lon) v(diff) i(vdd) i(vgatep) v(ref_cm) v(xref_core.mixp) v(xref_core.mixn)
+save v(vdd) v(lo) v(lop) v(lon) v(diff) i(vdd) i(vgatep) v(ref_cm) v(xreference.xcore.mixp) v(xreference.xcore.mixn)
 run
 
 * quad drain and source levels of the reference over the last period
 meas tran if_cm_v avg v(ref_cm) from=2.1u to=3.1u
-meas tran mixp_avg avg v(xref_core.mixp) from=2.1u to=3.1u
-meas tran mixn_avg avg v(xref_core.mixn) from=2.1u to=3.1u
+meas tran mixp_avg avg v(xreference.xcore.mixp) from=2.1u to=3.1u
+meas tran mixn_avg avg v(xreference.xcore.mixn) from=2.1u to=3.1u
 let mix_v = (mixp_avg + mixn_avg) / 2
 echo "mix_v = $&mix_v"
 

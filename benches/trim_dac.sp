@@ -31,28 +31,14 @@ bifn ifn_held 0 v = v(ref_cm)
 
 xdut vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 
-* reference circuit at the corner's own operating point
-* Bias, core and load run on their own supply, with the sensor muted through its
-* 10 kOhm and the next stage on the outputs. They follow the dut in the deck, so
-* that the dut keeps its mismatch draws.
+* reference core at the corner's own operating point, lo held, which steers the
+* quad and keeps the running common mode
+.include $ROOT/benches/core_reference.spice
 vref_supply ref_vdd 0 {vdd}
-iref_bench ref_vdd ref_ibias 1u
-xref_bias ref_vdd 0 ref_ibias ref_vtail ref_vbp bias
-xref_core ref_vdd 0 ref_rfp ref_rfn ref_lop ref_lon ref_vtail ref_vbp ref_ifp ref_ifn gilbert_core
 vref_load ref_vdd ref_load 0
-xref_load ref_load 0 ref_ifp ref_ifn gilbert_load
-cref_nextp ref_ifp 0 2p
-cref_nextn ref_ifn 0 2p
-vref_sensor ref_sensor 0 0.65
-rref_rfp ref_sensor ref_rfp 10k
-rref_rfn ref_sensor ref_rfn 10k
-bref_cm ref_cm 0 v = (v(ref_ifp) + v(ref_ifn)) / 2
-* lo held, which steers the quad and keeps the running common mode
 vref_lop ref_lop 0 {vdd}
 vref_lon ref_lon 0 0
-
-* the dac's own current at code 100000, which lifts the common mode by 7 to 10 mV
-xref_dac ref_vdd 0 ref_vbp 0 0 0 0 0 ref_vdd ref_ifp ref_ifn trim_dac
+xreference ref_vdd ref_load ref_lop ref_lon ref_ifp ref_ifn ref_cm core_reference_trimmed
 
 .tran 10n {7*window}
 
