@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all osdi venv test sim mc noise gmid sizes benches blocks-mc crossings plots layout layout-figure lu_b extract flow model model-records model-plots model-calibration results datasheet clean
+.PHONY: all osdi venv test sim mc noise gmid sizes benches blocks-mc comparator-groups crossings plots layout layout-figure lu_b extract flow model model-records model-plots model-calibration results datasheet clean
 
 all: cosim test
 
@@ -65,6 +65,15 @@ crossings: layout cosim $(VENV)/installed
 	  --out build/crossings/late_lo
 	$(WITH_VENV) signoff sim $(CROSSINGS) comparator comparator_kick trim_dac lo_buffer \
 	  --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/blocks
+
+# the comparator's offset with mismatch on one device group at a time, never run by CI
+GROUPS_CONFIG := groups/comparator_groups.toml
+GROUP_CORNERS ?= tt,ss,ff
+GROUPS_OUT ?= build/comparator-groups
+
+comparator-groups: $(VENV)/installed
+	$(WITH_VENV) signoff sim $(GROUPS_CONFIG) comparator_groups --corner $(GROUP_CORNERS) --samples $(SEEDS) \
+	  -j $(JOBS) --out $(GROUPS_OUT)
 
 gmid: $(VENV)/installed
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)

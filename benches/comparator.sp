@@ -5,6 +5,9 @@ comparator decision time, offset, kickback and supply current
 .param period = 187.5n
 .param probing = 1
 .param center = 0
+* 1 ends the run after the offset search, as the group bench runs it
+.param offset_only = 0
+.csparam offset_only = {offset_only}
 
 * the bisection ends within microvolts of the threshold, where the latch hangs
 * near its balance point and reltol=1e-4 ended a probe with timestep too small
@@ -18,9 +21,11 @@ vdrive drive 0 {vdd}
 ibias drive vtail 1u
 xref vtail vtail vss vss sg13_lv_nmos w=4u l=4u
 
-* a fixed input for each probe of the offset search, or +0.1 mV, -0.1 mV, +0.1 mV about the offset
-vinput dsource 0 pwl(0 {center+step*(1-probing)} 2.3u {center+step*(1-probing)} 2.31u {center-step*(1-probing)}
+* zero while probing, or +0.1 mV, -0.1 mV, +0.1 mV about the offset
+vinput dsource dprobe pwl(0 {center+step*(1-probing)} 2.3u {center+step*(1-probing)} 2.31u {center-step*(1-probing)}
 + 4.1u {center-step*(1-probing)} 4.11u {center+step*(1-probing)})
+* each probe's input, altered without a reset that would read the kit again
+vprobe dprobe 0 dc 0
 bsp sp 0 v = {vcm} + v(dsource) / 2
 bsn sn 0 v = {vcm} - v(dsource) / 2
 rp sp inp 45k
@@ -52,15 +57,16 @@ set num_threads=1
 save v(drive) v(preamp) v(strobe) v(decision) v(inp) v(inn) i(vdd)
 
 * offset by bisection, one strobe from a settled operating point per probe
+* The latch decides within 5 ns of the strobe even microvolts from its
+* threshold, so a probe ends 30 ns after the strobe, with steps of up to 1 ns.
 set low_value = -4e-3
 set high_value = 4e-3
 repeat 13
   let probe = ($low_value + $high_value) / 2
   set probe_value = "$&probe"
-  alterparam center = $probe_value
-  reset
-  tran 0.2n 0.25u
-  meas tran probe_decision find v(decision) at=0.24u
+  alter vprobe dc = $probe_value
+  tran 0.2n 0.13u 0 1n
+  meas tran probe_decision find v(decision) at=0.125u
   let above = probe_decision gt v(drive)[0] / 2
   if above
     set high_value = "$probe_value"
@@ -80,6 +86,9 @@ else
   echo "offset beyond the 4 mV search, no offset figure"
 end
 set offset_value = "$&offset_signed"
+if offset_only
+  quit
+end
 
 * bursts about the offset, then busy with the strobe stopped, then idle
 alterparam probing = 0
@@ -100,6 +109,13 @@ meas tran out_plus find v(preamp) at=1.45u
 meas tran out_minus find v(preamp) at=3.25u
 let preamp_gain = (out_plus - out_minus) / 2e-4
 echo "preamp_gain = $&preamp_gain"
+
+* time constant of the step from +0.1 to -0.1 mV at 2.3 us, through the 45 kOhm
+* and 2 pF of each input and the preamplifier: the time to 63% of the change
+let tau_level = out_plus - (1 - exp(-1)) * (out_plus - out_minus)
+meas tran tau_cross when v(preamp)=$&tau_level fall=1 from=2.305u
+let preamp_tau_us = (tau_cross - 2.305u) * 1e6
+echo "preamp_tau_us = $&preamp_tau_us"
 
 * delay from the first strobe of a burst to the decision edge
 meas tran strobe_burst2 when v(strobe)=$&half rise=5

@@ -1,12 +1,13 @@
 """LO-rate ripple at the IF outputs with mismatch on one group of devices at a time."""
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import mismatch_groups  # noqa: E402
 
 # device groups, by cell and instance name
 GROUPS = {
@@ -18,7 +19,6 @@ GROUPS = {
     "loads": ("gilbert_load", r"x\w+$"),
     "periphery": (r"bias|lo_buffer|trim_dac|trim_dac_bit|comparator", r"x\w+$"),
 }
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim")
 
 # the mixer bench up to the end of its untrimmed window, en high at 4 us
 BENCH = """
@@ -96,93 +96,26 @@ def top_level():
     return text
 
 
-def subcircuits(netlist):
-    """Yield (cell name, line index) for every line of the netlist."""
-    cell = None
-    for index, line in enumerate(netlist):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            cell = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            cell = None
-        yield cell, index
-
-
-def with_group_switches(netlist):
-    """Add a mismatch switch to every kit device of each group.
-
-    A device with mm_ok=0 draws no random numbers, so the devices after it
-    would take other draws. Each device is therefore followed by a shorted
-    copy whose switch is the complement, which keeps every draw in place.
-    """
-    lines = []
-    for cell, index in subcircuits(netlist):
-        line = netlist[index]
-        lines.append(line)
-        words = line.split()
-        if cell is None or not words or not words[0].lower().startswith("x"):
-            continue
-        models = [position for position, word in enumerate(words) if word.lower() in KIT_DEVICES]
-        if not models:
-            continue
-        owners = [group for group, (cells, _) in GROUPS.items() if re.fullmatch(cells, cell)]
-        if not owners:
-            continue
-        for group in owners:
-            if re.fullmatch(GROUPS[group][1], words[0].lower()):
-                break
-        else:
-            raise SystemExit(f"ripple: {words[0]} of {cell} belongs to no group")
-        model = models[0]
-        parameters = " ".join(words[model + 1:])
-        lines[-1] = f"{' '.join(words[:model + 1])} {parameters} mm_ok={{mm_{group}}}"
-        shorted = " ".join(["vss"] * (model - 1))
-        lines.append(f"{words[0]}_draw {shorted} {words[model]} {parameters} mm_ok={{1 - mm_{group}}}")
-    return lines
-
-
-def figures(log):
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
-    names = ("ripple_pp_mv", "lo_component_mv", "offset_mv")
-    if any(name not in found for name in names):
-        raise SystemExit("ripple: a run printed no figures")
-    return {name: float(found[name]) for name in names}
-
-
-def simulate(deck, environment):
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                         capture_output=True, text=True, check=False)
-    if run.returncode != 0:
-        return run.stdout + run.stderr + "\nerror: ngspice exited with " + str(run.returncode)
-    return run.stdout + run.stderr
-
-
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
-    switched = "\n".join(with_group_switches(netlist))
-    userinit = folder.parents[2] / "spice"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(userinit), PDK="ihp-sg13g2")
+    folder, header, switched, environment = mismatch_groups.bench_run(GROUPS, "ripple")
 
-    variants = {"all": set(GROUPS)}
-    variants.update({group: {group} for group in GROUPS})
-    for variant, enabled in variants.items():
-        switches = "\n".join(f".param mm_{group} = {int(group in enabled)}" for group in GROUPS)
+    for variant, enabled in mismatch_groups.variants(GROUPS).items():
+        switches = mismatch_groups.switch_parameters(GROUPS, enabled)
         deck = folder / f"ripple_{variant}.sp"
         deck.write_text(f"ripple with mismatch on {variant}\n{header}\n{switches}\n{switched}\n"
                         + BENCH.format(top=top_level()))
-        log, retried = simulate(deck, environment), 0
+        log, retried = mismatch_groups.simulate(deck, environment), 0
         # the stall at LO edges of the mixer runs shows up here too, so a
         # stopped run is repeated once with half the largest step
         if "timestep too small" in log.lower():
             deck.write_text(deck.read_text().replace(".tran 5n 10.05u 0 5n", ".tran 5n 10.05u 0 2.5n"))
-            log, retried = simulate(deck, environment), 1
+            log, retried = mismatch_groups.simulate(deck, environment), 1
         (folder / f"ripple_{variant}.log").write_text(log)
-        if re.search(r"^error|timestep too small", log, re.I | re.M):
+        if mismatch_groups.failed(log):
             raise SystemExit(f"ripple: ngspice failed on {variant}")
         print(f"{variant}_retried = {retried}")
-        for name, value in figures(log).items():
+        names = ("ripple_pp_mv", "lo_component_mv", "offset_mv")
+        for name, value in mismatch_groups.figures(log, names, "ripple").items():
             print(f"{variant}_{name} = {value:.6g}")
 
 
