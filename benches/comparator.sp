@@ -58,14 +58,15 @@ save v(drive) v(preamp) v(strobe) v(decision) v(inp) v(inn) i(vdd)
 
 * offset by bisection, one strobe from a settled operating point per probe
 * The latch decides within 5 ns of the strobe even microvolts from its
-* threshold, so a probe ends 30 ns after the strobe, with steps of up to 1 ns.
+* threshold, so a probe ends 30 ns after the strobe. Steps of up to 1 ns
+* stopped ss seed 6 with timestep too small before the strobe.
 set low_value = -4e-3
 set high_value = 4e-3
 repeat 13
   let probe = ($low_value + $high_value) / 2
   set probe_value = "$&probe"
   alter vprobe dc = $probe_value
-  tran 0.2n 0.13u 0 1n
+  tran 0.2n 0.13u
   meas tran probe_decision find v(decision) at=0.125u
   let above = probe_decision gt v(drive)[0] / 2
   if above
