@@ -1,32 +1,87 @@
 .subckt comparator vdd vss vtail busy inp inn strobe decision
 
+* Estimated wire loads, 0.15 fF per um of Metal1 or Metal2, at least 1 fF a net,
+* from a floorplan about 90 um by 80 um: the PMOS loads in two rows of 16
+* fingers (45 um by 22 um) along vdd, the two rhigh serpentines (19 strips of
+* 30 um each) below them, the input pair in common centroid (two rows of four
+* fingers, 52 um by 15 um) with the tail below it, and the latch, inverters and
+* logic in a column of about 20 by 35 um on the right.
+* tail: tail drain to the enable switch, 6 um
+cwire_tail tail vss 1f
+* src: along the pair's sources in both rows and down to the enable switch, 62 um
+cwire_src src vss 9f
+* on, op: pair drain up past the resistors to the load rows (60 + 45 um), to the
+* resistor's end (5 um) and across to the latch input (30 um), 140 um each
+cwire_on on vss 21f
+cwire_op op vss 21f
+* cm: resistor midpoint to the 32 load gates along both rows, 90 um
+cwire_cm cm vss 14f
+* latch: tail node, input drains and outputs, 8, 8 and 15 um
+cwire_sa sa vss 1.2f
+cwire_da da vss 1.2f
+cwire_db db vss 1.2f
+cwire_outa outa vss 2.3f
+cwire_outb outb vss 2.3f
+* isolating inverters, 10 um to the second inverter and the NOR, 8 um to the NAND latch
+cwire_ia ia vss 1.5f
+cwire_ib ib vss 1.5f
+cwire_sn sn vss 1.2f
+cwire_rn rn vss 1.2f
+* stop logic, gates a few um apart, 2 to 6 um a net
+cwire_undecided undecided vss 1f
+cwire_undecided_mid undecided_mid vss 1f
+cwire_stop stop vss 1f
+cwire_stop_mid stop_mid vss 1f
+cwire_armed armed vss 1f
+cwire_armed_mid armed_mid vss 1f
+cwire_halt halt vss 1f
+cwire_halt_mid halt_mid vss 1f
+* evaluate: to the tail switch and the four precharge gates across the latch, 30 um
+cwire_evaluate evaluate vss 4.5f
+* NAND latch, 8 um cross connections and 2 um stacks
+cwire_q q vss 1.2f
+cwire_qb qb vss 1.2f
+cwire_nq nq vss 1f
+cwire_nqb nqb vss 1f
+* decision: output inverter to the cell's edge, 10 um
+cwire_decision decision vss 1.5f
+
 * preamplifier, on only while busy
-* twice the 4u/4u vtail diode. It carries 3 uA at tt rather than 2 uA,
-* because its drain sits 0.4 V above the diode's.
-xtail tail vtail vss vss sg13_lv_nmos w=8u l=4u
+* four times the 4u/4u vtail diode. It carries 6 uA at tt rather than 4 uA,
+* because its drain sits 0.4 V above the diode's. Twice the current of the
+* first circuit raises the pair's and the loads' gm at the same capacitance, so
+* the gain rises and the output time constant stays put.
+xtail tail vtail vss vss sg13_lv_nmos w=16u l=4u ng=2
 * enable switch in deep triode, a few mV of drop
 xen src busy tail vss sg13_lv_nmos w=1u l=0.5u
-* gm/ID 21 at 1 uA each, W*L 104 um2 for the offset
-xm1 on inp src vss sg13_lv_nmos w=13u l=8u ng=2
-xm2 op inn src vss sg13_lv_nmos w=13u l=8u ng=2
-* gm/ID 29 at 1 uA in fingers of 10 um, vsg 0.2 V at ff keeps the pair saturated
-xl1 on cm vdd vdd sg13_lv_pmos w=80u l=2u ng=8
-xl2 op cm vdd vdd sg13_lv_pmos w=80u l=2u ng=8
-* 1.69 MOhm at tt for a gain of 15 at ff, the midpoint sets the load gates
+* W*L 312 um2 each for the offset (0.31 mV sigma, Pelgrom), gm/ID 17 at 3 uA
+* each; l=12u rather than 8u lifts vgs, which leaves the pair 37 mV above vdsat
+* at ff, and its gates take 1.76 pF each from the IF nodes
+xm1 on inp src vss sg13_lv_nmos w=26u l=12u ng=4
+xm2 op inn src vss sg13_lv_nmos w=26u l=12u ng=4
+* gm/ID 27 at 3 uA in fingers of 10 um, vsg 0.22 V at ff keeps the pair saturated;
+* 320 um2 each, twice the first circuit's at the same current density
+xl1 on cm vdd vdd sg13_lv_pmos w=160u l=2u ng=16
+xl2 op cm vdd vdd sg13_lv_pmos w=160u l=2u ng=16
+* 1.69 MOhm at tt, the midpoint sets the load gates
 xr1 on cm vss rhigh w=0.5u l=570u b=0
 xr2 op cm vss rhigh w=0.5u l=570u b=0
 
 * strongarm latch, evaluates from the strobe's rise until it has decided
 * tail switch
 xt sa evaluate vss vss sg13_lv_nmos w=1u l=0.13u
-* 1 um2 inputs, their offset divided by the preamp gain
-xa1 da op sa vss sg13_lv_nmos w=2u l=0.5u
-xa2 db on sa vss sg13_lv_nmos w=2u l=0.5u
-* cross-coupled pair, l=0.26u for matching
-xn1 outa outb da vss sg13_lv_nmos w=2u l=0.26u
-xn2 outb outa db vss sg13_lv_nmos w=2u l=0.26u
-xp1 outa outb vdd vdd sg13_lv_pmos w=1u l=0.26u
-xp2 outb outa vdd vdd sg13_lv_pmos w=1u l=0.26u
+* 2 um2 inputs, their offset divided by the preamp gain; wider than the first
+* circuit's for gm/ID under the same tail switch, not longer, because their
+* gate charge kicks the preamplifier outputs at every strobe
+xa1 da op sa vss sg13_lv_nmos w=4u l=0.5u
+xa2 db on sa vss sg13_lv_nmos w=4u l=0.5u
+* Cross-coupled pairs, 16 times the first circuit's area at the same W/L: at ff
+* the NMOS pair of 0.52 um2 gave 0.7 mV of input-referred offset and the PMOS
+* pair the next most of the latch's share (benches/comparator_groups.py).
+xn1 outa outb da vss sg13_lv_nmos w=8u l=1.04u
+xn2 outb outa db vss sg13_lv_nmos w=8u l=1.04u
+xp1 outa outb vdd vdd sg13_lv_pmos w=4u l=1.04u
+xp2 outb outa vdd vdd sg13_lv_pmos w=4u l=1.04u
 * precharge to vdd while not evaluating
 xr3 outa evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xr4 outb evaluate vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -143,23 +143,27 @@ def trim_dac():
 
 def comparator():
     print("comparator")
-    # 2 uA rather than 1 uA, so the strongarm's kick on the preamp outputs is
-    # half as large at the input and recovers twice as fast between strobes
-    tail_current = 2 * REFERENCE_CURRENT
+    # 4 uA rather than 2 uA: the pair's and the loads' gm double at about the
+    # same capacitance, so the gain rises, the output time constant stays and
+    # the strongarm's share of the offset falls
+    tail_current = 4 * REFERENCE_CURRENT
     side_current = tail_current / 2
-    report("preamp tail", "w=8u l=4u", Table("nmos", "tt", 4.0).gm_id_at(REFERENCE_CURRENT / NMOS_REFERENCE[0]),
-           tail_current, "two copies of the vtail diode at its own length")
-    print("    the copy runs near 3 uA at tt, 50 % above the ratio, because its drain sits near 0.66 V")
+    report("preamp tail", "w=16u l=4u ng=2", Table("nmos", "tt", 4.0).gm_id_at(REFERENCE_CURRENT / NMOS_REFERENCE[0]),
+           tail_current, "four copies of the vtail diode at its own length")
+    print("    the copy runs near 6 uA at tt, 50 % above the ratio, because its drain sits near 0.66 V")
     report("preamp enable", "w=1u l=0.5u", None, tail_current, "series switch on busy, deep triode")
 
-    pair_length, pair_width = 8.0, 13.0
+    # 312 um2 for the offset; l=12u rather than 8u lifts vgs and so the pair's drain headroom at ff
+    pair_length, pair_width = 12.0, 26.0
+    # the longest table is 8 um, which reads the pair's gm/ID a little high
+    pair_table = 8.0
     pair_density = side_current / pair_width
     report("preamp pair", f"w={pair_width}u l={pair_length}u ng={fingers(pair_width)}",
-           Table("nmos", "tt", pair_length).gm_id_at(pair_density), side_current,
+           Table("nmos", "tt", pair_table).gm_id_at(pair_density), side_current,
            f"W*L {pair_width * pair_length:.0f} um2 for offset, weak inversion")
 
     # loads deep in weak inversion keep vsg small, which is the ff headroom
-    load_length, load_width = 2.0, 80.0
+    load_length, load_width = 2.0, 160.0
     load_density = side_current / load_width
     for corner in CORNERS:
         load = Table("pmos", corner, load_length)
@@ -172,19 +176,25 @@ def comparator():
 
     # the midpoint resistors set the differential gain, ff has the lowest rhigh and gm/ID,
     # and gain 15 there keeps the strongarm share of the offset near 0.2 mV
-    gain_target = 15
     resistor_width = 0.5
-    ff_pair = Table("nmos", "ff", pair_length)
+    ff_pair = Table("nmos", "ff", pair_table)
     ff_gm = ff_pair.gm_id_at(pair_density) * side_current
-    ff_needed = 1.3 * gain_target / ff_gm
-    length = math.ceil(ff_needed / rhigh_ohms("ff", resistor_width, 1.0) / 10) * 10
+    # The length was set for gain 15 at ff at 1 uA a side, and kept at twice the
+    # current, so that the common-mode loop's resistors and load gates stay.
+    length = 570
+    # The midpoint resistance is 2.9 times the simulated output resistance at tt at
+    # 2 uA a side (the pair's ro, near its vdsat, takes the rest); ss and ff differ by a third.
+    ro_share = 2.9
+    ff_gain = ff_gm * rhigh_ohms("ff", resistor_width, length) / ro_share
     report("midpoint resistors", f"rhigh w={resistor_width}u l={length}u", None, None,
-           f"{rhigh_ohms('tt', resistor_width, length) / 1e6:.2f} MOhm at tt, gain {gain_target} at ff with 30 % for ro")
+           f"{rhigh_ohms('tt', resistor_width, length) / 1e6:.2f} MOhm at tt, gain {ff_gain:.1f} at ff "
+           "with the pair's ro (18 simulated)")
 
     report("strongarm tail", "w=1u l=0.13u", None, None, "gate on the self-timed evaluate")
-    report("strongarm inputs", "w=2u l=0.5u", None, None,
-           "1 um2, divided by the preamp gain, because 4 um2 kicked the inputs by 9 mV at ff")
-    report("strongarm latch", "n w=2u p w=1u l=0.26u", None, None, "0.52 um2 nmos, regeneration in well under 1 ns")
+    report("strongarm inputs", "w=4u l=0.5u", None, None,
+           "2 um2, divided by the preamp gain, wider for gm/ID; 4 um2 kicked the inputs by 9 mV at ff")
+    report("strongarm latch", "n w=8u p w=4u l=1.04u", None, None,
+           "8.3 um2 nmos, 4.2 um2 pmos: the cross-coupled pairs set most of the latch's offset")
     report("precharge", "w=0.5u l=0.13u", None, None, "four devices, nodes reset to vdd while not evaluating")
     report("isolating inverters", "p w=0.15u l=1u, n w=0.6u", None, None,
            "first of two per side, switching near 0.4 V, so a common dip of outa and outb passes")
@@ -195,20 +205,22 @@ def comparator():
            "NOR with 0.6u series pmos, two NANDs as a stop latch, a NAND, precharge once decided")
     report("evaluate driver", "p w=1u, n w=0.5u", None, None, "drives the tail switch and four precharge gates")
 
-    strongarm_area = 2.0 * 0.5
-    latch_area = 2.0 * 0.26
+    strongarm_area = 4.0 * 0.5
+    latch_area = 8.0 * 1.04
     for corner in CORNERS:
-        pair = Table("nmos", corner, pair_length)
+        pair = Table("nmos", corner, pair_table)
         load = Table("pmos", corner, load_length)
         gm_pair = pair.gm_id_at(pair_density) * side_current
         gm_load = load.gm_id_at(load_density) * side_current
         resistance = rhigh_ohms(corner, resistor_width, length)
-        gain = gm_pair * resistance / 1.3
-        sigma_pair = AVT["nmos"] / math.sqrt(pair_width * pair_length)
-        sigma_load = AVT["pmos"] / math.sqrt(load_width * load_length) * gm_load / gm_pair
-        # the strongarm latch devices see their own input pair's gain of about 3
-        sigma_strongarm = math.hypot(AVT["nmos"] / math.sqrt(strongarm_area),
-                                     math.sqrt(2) * AVT["nmos"] / math.sqrt(latch_area) / 3) / gain
+        gain = gm_pair * resistance / ro_share
+        # AVT is the kit's sigma for one device, so a pair's difference has sqrt(2) of it
+        sigma_pair = math.sqrt(2) * AVT["nmos"] / math.sqrt(pair_width * pair_length)
+        sigma_load = math.sqrt(2) * AVT["pmos"] / math.sqrt(load_width * load_length) * gm_load / gm_pair
+        # The cross-coupled NMOS pair's mismatch reaches the latch input about 1.2 times
+        # larger (group runs at ff), not divided by the input pair's gain as once assumed.
+        sigma_strongarm = math.hypot(math.sqrt(2) * AVT["nmos"] / math.sqrt(strongarm_area),
+                                     1.2 * math.sqrt(2) * AVT["nmos"] / math.sqrt(latch_area)) / gain
         total = math.sqrt(sigma_pair ** 2 + sigma_load ** 2 + sigma_strongarm ** 2)
         print(f"  {corner}: gain {gain:.1f}, offset sigma pair {sigma_pair * 1e3:.2f}, loads {sigma_load * 1e3:.2f}, "
               f"strongarm {sigma_strongarm * 1e3:.2f}, total {total * 1e3:.2f} mV (Pelgrom estimate)")
