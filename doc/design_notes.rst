@@ -105,10 +105,55 @@ Kick memory in the comparator
    The StrongARM stayed in evaluation for the whole strobe-high half period (93.75 ns), and the charge its input devices drew from the preamplifier outputs in that time depended on the decision. It leaked through the preamplifier's 1.69 MOhm loads before precharge took it back, so the next strobe saw a shift against the last decision: 0.025, 0.002 and 0.082 mV input-referred at tt, ss and ff (``comparator_kick`` bench, nominal). Shortening the bench strobe to 8 ns gave 0.0035 mV at ff, which located the cause. The latch now precharges as soon as either first inverter switches: a NOR of their outputs sets a stop latch of two NANDs, which strobe low clears, and a NAND of strobe and the stop latch drives the tail switch and the four precharge devices through an inverter. The memory is now 0.0009, 0.00001 and 0.0012 mV. The decision takes 0.3 to 0.45 ns longer (1.24, 1.87 and 1.06 ns at 0.1 mV), the idle current at ff rises from 0.024 to 0.031 uA, and the kick per strobe at the inputs falls from 0.61, 0.26 and 1.81 mV to 0.44, 0.19 and 1.42 mV. The offset is unchanged seed for seed within 0.02 mV. The old cell also gave no decision within 2 us at ff seeds 9 and 17 for 0.1 mV about their own offset, and the new one decides in every seed.
 
 Comparator bench under mismatch
-   The first comparator bench ramped only over +-0.5 mV and tested +-0.1 mV about zero, so it could not serve a seed with a larger offset. The offset is now found by a 13-step bisection over +-4 mV, each probe one strobe from a settled operating point, and the decisions at +-0.1 mV are taken about each seed's own offset. A probe within 1 uV of the threshold stopped with timestep too small at reltol=1e-4, so the deck sets reltol=1e-6. tt seed 1 stopped at 4 ns because the run started from an operating point with busy low, and busy is now high from the operating point. ff seed 13 lay at -2.36 mV, outside a first search of +-2 mV.
+   The first comparator bench ramped only over +-0.5 mV and tested +-0.1 mV about zero, so it could not serve a seed with a larger offset. The offset is now found by a 13-step bisection over +-4 mV, each probe one strobe from a settled operating point, and the decisions at +-0.1 mV are taken about each seed's own offset. A probe within 1 uV of the threshold stopped with timestep too small at reltol=1e-4, so the deck sets reltol=1e-6. tt seed 1 stopped at 4 ns because the run started from an operating point with busy low, and busy is now high from the operating point. ff seed 13 lay at -2.36 mV, outside a first search of +-2 mV. Each probe now ends 30 ns after its strobe, where the latch has decided even microvolts from its threshold, and takes its input from a source altered without a reset, which would read the kit again: about 30 s for the search in place of about 55 s. Steps of up to 1 ns in the probes stopped ss seed 6 with timestep too small before the strobe, so they stay at 0.2 ns.
 
-Comparator offset over its budget
-   Over 20 seeds the comparator's offset sigma is 0.75, 0.70 and 1.15 mV at tt, ss and ff, with means of -0.37, -0.33 and -0.48 mV, against a budget of 0.6 mV sigma and a Pelgrom estimate of 0.48, 0.46 and 0.55 mV from the sizing script. The comparator of the first circuit gives the same figures seed for seed (ff sigma 1.07 mV over 19 seeds), so the self-timed stop did not cause it. Which device group dominates has not been found; it needs mismatch runs on one group at a time. The offset enters the residual after calibration in full.
+Comparator offset by device group
+   ``make comparator-groups`` runs ``benches/comparator_groups.py`` (configuration ``groups/comparator_groups.toml``, outside signoff/ and so outside CI). It writes one deck per variant into the run folder, the comparator bench ended after its offset search (``offset_only``), with the kit's mm_ok switch on one group of the comparator's devices and every other device followed by a shorted copy with the complementary switch, as the ripple bench does for the mixer (``measure/mismatch_groups.py``, shared by both). ``python3 -m measure.group_table FOLDER`` prints each group's mean and sigma. The all-on variant reproduces the comparator bench seed for seed (-0.369 / 0.754, -0.330 / 0.703 and -0.482 / 1.150 mV mean / sigma at tt, ss and ff), and the groups' offsets add up to the all-on offset within 0.03 mV in every seed, so the groups are independent and linear. The root of the sum of the groups' variances is 0.79, 0.70 and 1.22 mV against the all-on 0.75, 0.70 and 1.15 mV: with 20 seeds the groups' sample covariances are not zero. The bench's reference diode and buffers keep their draws in every variant; the midpoint resistors and the tail and enable devices move the offset by less than 1 uV.
+
+   Before (first cell), sigma / mean in mV over seeds 1 to 20:
+
+   =============  ==============  ==============  ==============
+   group          tt              ss              ff
+   =============  ==============  ==============  ==============
+   all on         0.754 / -0.369  0.703 / -0.330  1.150 / -0.482
+   input pair     0.598 / -0.245  0.599 / -0.243  0.597 / -0.248
+   PMOS loads     0.289 / -0.050  0.294 / -0.052  0.290 / -0.050
+   latch inputs   0.311 / -0.017  0.203 / -0.018  0.616 / -0.012
+   rest of latch  0.288 / -0.036  0.099 / -0.012  0.794 / -0.108
+   rest           0.048 / -0.019  0.012 / -0.004  0.160 / -0.063
+   =============  ==============  ==============  ==============
+
+   (ss seed 6's all-on probe stopped with timestep too small under 1 ns steps; its rerun with 0.2 ns steps gave 1.047 mV, the sum of its groups 1.045 mV.) The input pair is 0.60 mV at every corner, against 0.38 mV in the sizing script, which took the kit's per-device sigma (3.9 mV um) for the pair's difference and left out sqrt(2). At ff the latch takes over: the preamplifier's gain is 13.5 and its outputs sit at 1.10 V, so the StrongARM inputs run at a large overdrive with little integration gain. Split further on four ff seeds, the rest of the latch was almost all the cross-coupled NMOS pair (-1.17, +1.00, -1.54 and -1.19 mV of -1.56, +1.42, -1.46 and -1.20 mV), then the PMOS pair (-0.29, +0.19, -0.06, -0.19 mV); the precharge devices and the tail switch moved it by less than 0.2 mV. The sizing script divided the cross-coupled pair's mismatch by 3; it reaches the latch input about 1.2 times larger.
+
+Comparator resized for its offset
+   The preamplifier's tail is four copies of the vtail diode (6 uA at tt, 3 uA before): the pair's and the loads' gm double at about the same capacitance, so the gain rises (25, 32 and 18 at tt, ss and ff, from 20, 27 and 13.5) and the output time constant stays near its old value. The input pair is 26u/12u in four fingers (312 um2, three times the area): 0.35 mV sigma expected on these seeds, and l=12u rather than 8u lifts vgs so that the pair stays 37 mV above vdsat at ff (28 mV before) and 26 mV at the fast, hot, 1.08 V crossing with its inputs at 0.94 V (17 mV before); the tail keeps 0.40 V at ss. Its gates take 1.76 pF each (0.53 pF before), which the IF nodes carry. The loads are 160u/2u in 16 fingers, twice the area at the current density of the first circuit, so vsg and the pair's headroom stay. The StrongARM inputs are 4u/0.5u (2 um2), wider for gm/ID under the same tail switch; 8u/0.5u kicked the inputs by 7.1 mV at ff against 2.6 mV, for no gain in offset. The cross-coupled pairs are 16 times their area at the same W/L (NMOS 8u/1.04u, PMOS 4u/1.04u): with the NMOS pair alone at 6u/0.78u the PMOS pair at 2u/0.52u became the larger share (-0.60 mV at ff seed 5). The midpoint resistors, precharge devices and logic are unchanged.
+
+   The preamplifier's own output pole, from an AC run of the cell with its inputs at the IF common mode and the strobe low, is 79, 86 and 67 ns at tt, ss and ff (57, 65 and 46 ns before, 68, 77 and 55 ns with the wire loads alone). The bench's step from +0.1 to -0.1 mV through 45 kOhm and 2 pF per input reaches 63% after 0.28, 0.29 and 0.28 us (0.20 us at ss before, 0.21 us with the wire loads alone): 45 kOhm times the extra 1.2 pF of the input pair is most of the increase. In the mixer the IF nodes carry about 9 pF each through 48 kOhm, so the IF pole moves about 12% lower. The kick memory stays below 0.002 mV.
+
+   The preamplifier's common-mode loop, estimated by hand from the AC run's operating point, broken at the load gates: T(s) = gm_l / ((g_o + s C_o)(1 + s R C_g) + s C_g), with gm_l and g_o a load's gm and gds, C_o one output's capacitance (the AC pole times the output resistance), C_g one load's gate capacitance and half the cm wire, and R one midpoint resistor (from the output resistance less the pair's and load's gds). Before: gm_l 41.7 uS, g_o 76 nS, C_o 84 fF, C_g 557 fF, R 1.85 MOhm at tt, DC loop gain 545, unity gain at 3.4 MHz and 21 degrees of phase margin (17 at ss, 28 at ff). With the wire loads alone 20, 16 and 26 degrees. After: gm_l 82.6 uS, g_o 151 nS, C_o 159 fF, C_g 1117 fF, DC loop gain 548, unity gain at 2.5 MHz and 17 degrees (15 at ss, 22 at ff, 23 at the fast, hot, 1.08 V crossing). The estimate leaves out the resistors' distributed capacitance and the loads' gate-drain overlap; on it the loop is below the 45 degrees of comparator_stability before and after.
+
+Comparator wire loads
+   Every inner net of the comparator carries a capacitor to vss for its wire, 0.15 fF per um of Metal1 or Metal2 and at least 1 fF, with its length from a floorplan in the cell's comments (21 fF on each preamplifier output, 14 fF on cm, 9 fF on the source node, 1 to 4.5 fF on the latch and logic nodes). Capacitors draw no mismatch, so the seeds' draws are unchanged. On the first cell with its own floorplan (15, 10 and 6 fF on the outputs, cm and source), at nominal matching, the decision at 0.1 mV took 1.63, 2.47 and 1.35 ns at tt, ss and ff (1.24, 1.87 and 1.06 ns), the kick at the inputs fell to 0.34, 0.16 and 1.15 mV (0.44, 0.19 and 1.42 mV), the kick memory moved to 0.0008, 0.00006 and 0.0028 mV (0.0009, 0.00001 and 0.0012 mV), kick_if_mv to 0.0007, 0.00005 and 0.0004 mV (0.0004, 0.00002 and 0.0003 mV); the gain and the busy current stayed within 0.1%, and the idle current at tt went from 0.0025 to 0.0027 uA.
+
+   ``make blocks-mc BLOCK_BENCHES="comparator comparator_kick" JOBS=4`` (comparator part), 20 seeds, before (first cell, the table of the block results) and after:
+
+   =============================================  =======================  ======================  ======================
+   figure                                         tt                       ss                      ff
+   =============================================  =======================  ======================  ======================
+   offset mean / sigma (mV), before               -0.369 / 0.754           -0.330 / 0.703          -0.482 / 1.150
+   offset mean / sigma (mV), after                -0.218 / 0.461           -0.199 / 0.450          -0.293 / 0.585
+   offset worst (mV, seed), before / after        1.523 (13) / 0.962 (18)  1.343 (3) / 0.967 (18)  2.365 (13) / 1.114 (3)
+   decision at 0.1 mV, mean / worst (ns), before  1.248 / 1.284            1.876 / 1.940           1.063 / 1.091
+   decision at 0.1 mV, mean / worst (ns), after   3.207 / 3.292            4.370 / 4.503           3.559 / 3.617
+   decision right at +-0.1 mV, after              20 of 20                 20 of 20                20 of 20
+   kick_mv mean / worst, after                    0.747 / 0.793            0.313 / 0.319           2.613 / 2.743
+   preamp gain, mean, after                       24.9                     32.4                    18.1
+   step to 63% through 45 kOhm, mean (us), after  0.284                    0.290                   0.275
+   busy current, mean (uA), before / after        3.01 / 5.94              2.92 / 5.78             3.07 / 6.04
+   idle current, worst (uA), before / after       0.0025 / 0.0032          0.0006 / 0.0098         0.036 / 0.036
+   =============================================  =======================  ======================  ======================
+
+   The sigma is below the 0.6 mV budget at every corner, but only just at ff, short of the 0.5 mV aimed at. Resizing alone runs into the input capacitance there: the pair's share is 5.5 mV um / sqrt(W L) and its gate takes about 5.6 fF per um2, so every halving of that share quadruples the 1.76 pF per input that the IF nodes and the bench's 45 kOhm source already see; and the latch's share at ff falls only with the gain, which the pair's small vds at ff (37 mV above vdsat) and the output time constant bound, or with larger StrongARM inputs, which kick harder.
 
 Operating point of two ss seeds
    Two ss seeds of the second run found no operating point: gmin and source stepping failed and every node went to NaN. The likely cause is nodes with no DC path but leakage, such as the comparator's preamplifier source node and the StrongARM's tail node while busy and strobe are low. This was not isolated further. rshunt=1e12, a shunt of 1 pS from every node to ground, gave the operating point of the failing seed. At 1 V it draws 1 pA, 0.02% of one DAC step.

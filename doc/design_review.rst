@@ -18,7 +18,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - An NMOS StrongARM on the IF outputs (1.0 V common mode at tt, 1.19 V at ff) has a pre-latch gain near 1, so its latch mismatch reaches the input undivided (3 to 5 mV sigma at ff). The worst of 20 seeds then exceeds 8 mV, and each strobe pulls a common-mode dip from the IF nodes.
      - high
      - A weak-inversion preamplifier with a gain of 10 or more and input devices of at least 100 um2 sits ahead of the StrongARM, powered only while busy. Comparator offset budget 0.6 mV sigma at each corner's IF common mode.
-     - Comparator bench at each corner's IF common mode (input offset, decision time at 0.1 mV, kick). Run at tt, ss and ff on the schematic at nominal matching, and over 20 seeds (make blocks-mc): the offset sigma is 0.75, 0.70 and 1.15 mV, over the 0.6 mV budget, and stands in the pending list.
+     - Comparator bench at each corner's IF common mode (input offset, decision time at 0.1 mV, kick). Run at tt, ss and ff on the schematic at nominal matching, and over 20 seeds (make blocks-mc): the offset sigma was 0.75, 0.70 and 1.15 mV, over the 0.6 mV budget. Mismatch on one device group at a time (make comparator-groups) found the input pair at 0.60 mV everywhere and the StrongARM's cross-coupled pairs and inputs at ff; resized, the sigma is 0.46, 0.45 and 0.59 mV, within the budget but close to it at ff, and stands in the pending list.
    * - R2
      - A signed offset or a negative supply current meets a lone maximum by its sign alone, so half the seeds of a trimmed offset fail and ngspice's supply current reads negative.
      - high
