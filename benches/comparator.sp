@@ -1,6 +1,5 @@
 comparator decision time, offset, kickback and supply current
 
-.param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
 .param step = 0.1m
 .param period = 187.5n
 .param probing = 1
@@ -26,8 +25,9 @@ vinput dsource dprobe pwl(0 {center+step*(1-probing)} 2.3u {center+step*(1-probi
 + 4.1u {center-step*(1-probing)} 4.11u {center+step*(1-probing)})
 * each probe's input, altered without a reset that would read the kit again
 vprobe dprobe 0 dc 0
-bsp sp 0 v = {vcm} + v(dsource) / 2
-bsn sn 0 v = {vcm} - v(dsource) / 2
+* about the reference core's if common mode, code 100000
+bsp sp 0 v = v(ref_cm) + v(dsource) / 2
+bsn sn 0 v = v(ref_cm) - v(dsource) / 2
 rp sp inp 45k
 rn sn inn 45k
 cp inp 0 2p
@@ -50,11 +50,19 @@ xdb busy bsi drive vss sg13g2_buf_1
 
 xdut vdd vss vtail busy inp inn strobe decision comparator
 
+* reference core at the corner's own operating point, lo held, which steers the
+* quad and keeps the running common mode
+.include $ROOT/benches/core_reference.spice
+vref_supply ref_vdd 0 {vdd}
+vref_lop ref_lop 0 {vdd}
+vref_lon ref_lon 0 0
+xreference ref_vdd ref_vdd ref_lop ref_lon ref_ifp ref_ifn ref_cm core_reference_trimmed
+
 .tran 0.2n 9u
 
 .control
 set num_threads=1
-save v(drive) v(preamp) v(strobe) v(decision) v(inp) v(inn) i(vdd)
+save v(drive) v(preamp) v(strobe) v(decision) v(inp) v(inn) i(vdd) v(ref_cm)
 
 * offset by bisection, one strobe from a settled operating point per probe
 * The latch decides within 5 ns of the strobe even microvolts from its
@@ -97,6 +105,7 @@ alterparam center = $offset_value
 reset
 tran 0.2n 9u
 let half = v(drive)[0] / 2
+meas tran if_cm_v find v(ref_cm) at=1u
 
 * decisions at +-0.1 mV, each at the end of its burst
 meas tran d_plus find v(decision) at=2.25u

@@ -1,6 +1,5 @@
 comparator kick memory through the if load
 
-.param vcm = {vdd < 1.1 ? 0.79 : (vdd > 1.3 ? 1.19 : 1.0)}
 .param period = 187.5n
 .param drive = {vdd < 1.1 ? 20n : (vdd > 1.3 ? 45n : 30n)}
 .param scale = 1
@@ -18,8 +17,8 @@ vdrive supply 0 {vdd}
 ibias supply vtail 1u
 xref vtail vtail vss vss sg13_lv_nmos w=4u l=4u
 
-* if nodes as in the mixer, the load cell at the common mode and 2 pF per side
-vtop top 0 {vcm}
+* if nodes as in the mixer, the load cell at the reference core's common mode and 2 pF per side
+btop top 0 v = v(ref_cm)
 xload top vss ifp ifn gilbert_load
 cloadp ifp 0 2p
 cloadn ifn 0 2p
@@ -36,6 +35,14 @@ xds strobe sti supply vss sg13g2_buf_1
 vbusy busy 0 {vdd}
 
 xdut vdd vss vtail busy ifp ifn strobe decision comparator
+
+* reference core at the corner's own operating point, lo held, which steers the
+* quad and keeps the running common mode
+.include $ROOT/benches/core_reference.spice
+vref_supply ref_vdd 0 {vdd}
+vref_lop ref_lop 0 {vdd}
+vref_lon ref_lon 0 0
+xreference ref_vdd ref_vdd ref_lop ref_lon ref_ifp ref_ifn ref_cm core_reference_trimmed
 
 .tran 0.5n 2.1u
 

@@ -4,13 +4,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from measure.ngspice import SimulationError, run  # noqa: E402
 from measure.spectrum import MeasurementError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "comparator_loop.sp"
@@ -132,18 +132,6 @@ def closed_loop_poles(path, unity_hz):
     return abs(pole) * unity_hz, abs(pole) / (-2 * pole.real), error
 
 
-def simulate(deck, environment):
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                         capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    deck.with_suffix(".log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}, see {deck.with_suffix('.log').name}")
-    if re.search(r"^error(?!: measure)|singular matrix|no convergence|timestep too small", log, re.I | re.M):
-        raise BenchError(f"ngspice reported a failure, see {deck.with_suffix('.log').name}")
-    return log
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -157,8 +145,8 @@ def main():
         title, rest = DECK.read_text().split("\n", 1)
         deck = folder / DECK.name
         deck.write_text(f"{title}\n{header}\n.include cells.spice\n{rest}")
-        log = simulate(deck, environment)
-    except BenchError as error:
+        log = run(deck, environment)
+    except (BenchError, SimulationError) as error:
         print(f"comparator_loop: {error}", file=sys.stderr)
         return 1
 

@@ -5,13 +5,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import model_fit  # noqa: E402
+from measure import model_fit, ngspice  # noqa: E402
 from measure.spectrum import MeasurementError, decibels, read_wrdata, tone  # noqa: E402
 
 NEXT_STAGE_F = 2e-12
@@ -163,16 +162,12 @@ class BenchError(Exception):
     """A simulation failed or printed no figure."""
 
 
+# any line that reports a failure, a failed measure included
+FAILURE = re.compile(r"^error|timestep too small|singular matrix|no convergence|failed", re.I | re.M)
+
+
 def simulate(deck, environment):
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                         capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    deck.with_suffix(".log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}")
-    if re.search(r"^error|timestep too small|singular matrix|no convergence|failed", log, re.I | re.M):
-        raise BenchError(f"{deck.name}: ngspice reported a failure, see {deck.with_suffix('.log').name}")
-    return log
+    return ngspice.run(deck, environment, FAILURE)
 
 
 def printed(log, names):
@@ -263,6 +258,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError, KeyError, ValueError, OSError) as error:
+    except (BenchError, ngspice.SimulationError, MeasurementError, KeyError, ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)
