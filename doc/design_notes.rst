@@ -130,7 +130,7 @@ Comparator resized for its offset
 
    The preamplifier's own output pole, from an AC run of the cell with its inputs at the IF common mode and the strobe low, is 79, 86 and 67 ns at tt, ss and ff (57, 65 and 46 ns before, 68, 77 and 55 ns with the wire loads alone). The bench's step from +0.1 to -0.1 mV through 45 kOhm and 2 pF per input reaches 63% after 0.28, 0.29 and 0.28 us (0.20 us at ss before, 0.21 us with the wire loads alone): 45 kOhm times the extra 1.2 pF of the input pair is most of the increase. In the mixer the IF nodes carry about 9 pF each through 48 kOhm, so the IF pole moves about 12% lower. The kick memory stays below 0.002 mV.
 
-   The preamplifier's common-mode loop, estimated by hand from the AC run's operating point, broken at the load gates: T(s) = gm_l / ((g_o + s C_o)(1 + s R C_g) + s C_g), with gm_l and g_o a load's gm and gds, C_o one output's capacitance (the AC pole times the output resistance), C_g one load's gate capacitance and half the cm wire, and R one midpoint resistor (from the output resistance less the pair's and load's gds). Before: gm_l 41.7 uS, g_o 76 nS, C_o 84 fF, C_g 557 fF, R 1.85 MOhm at tt, DC loop gain 545, unity gain at 3.4 MHz and 21 degrees of phase margin (17 at ss, 28 at ff). With the wire loads alone 20, 16 and 26 degrees. After: gm_l 82.6 uS, g_o 151 nS, C_o 159 fF, C_g 1117 fF, DC loop gain 548, unity gain at 2.5 MHz and 17 degrees (15 at ss, 22 at ff, 23 at the fast, hot, 1.08 V crossing). The estimate leaves out the resistors' distributed capacitance and the loads' gate-drain overlap; on it the loop is below the 45 degrees of comparator_stability before and after.
+   The preamplifier's common-mode loop, estimated by hand from the AC run's operating point, broken at the load gates: T(s) = gm_l / ((g_o + s C_o)(1 + s R C_g) + s C_g), with gm_l and g_o a load's gm and gds, C_o one output's capacitance (the AC pole times the output resistance), C_g one load's gate capacitance and half the cm wire, and R one midpoint resistor (from the output resistance less the pair's and load's gds). Before: gm_l 41.7 uS, g_o 76 nS, C_o 84 fF, C_g 557 fF, R 1.85 MOhm at tt, DC loop gain 545, unity gain at 3.4 MHz and 21 degrees of phase margin (17 at ss, 28 at ff). With the wire loads alone 20, 16 and 26 degrees. After: gm_l 82.6 uS, g_o 151 nS, C_o 159 fF, C_g 1117 fF, DC loop gain 548, unity gain at 2.5 MHz and 17 degrees (15 at ss, 22 at ff, 23 at the fast, hot, 1.08 V crossing). The estimate leaves out the resistors' distributed capacitance and the loads' gate-drain overlap, and on it the loop would be below the 45 degrees of comparator_stability before and after. The loop bench (see the section on the comparator's common-mode loop) measures 67 to 79 degrees on the same cells and confirms it with the closed loop's poles. The gate-drain overlap of the loads, a Miller capacitance around their gain of about 500, splits the two poles of this estimate, so the estimate is not used.
 
 Comparator wire loads
    Every inner net of the comparator carries a capacitor to vss for its wire, 0.15 fF per um of Metal1 or Metal2 and at least 1 fF, with its length from a floorplan in the cell's comments (21 fF on each preamplifier output, 14 fF on cm, 9 fF on the source node, 1 to 4.5 fF on the latch and logic nodes). Capacitors draw no mismatch, so the seeds' draws are unchanged. On the first cell with its own floorplan (15, 10 and 6 fF on the outputs, cm and source), at nominal matching, the decision at 0.1 mV took 1.63, 2.47 and 1.35 ns at tt, ss and ff (1.24, 1.87 and 1.06 ns), the kick at the inputs fell to 0.34, 0.16 and 1.15 mV (0.44, 0.19 and 1.42 mV), the kick memory moved to 0.0008, 0.00006 and 0.0028 mV (0.0009, 0.00001 and 0.0012 mV), kick_if_mv to 0.0007, 0.00005 and 0.0004 mV (0.0004, 0.00002 and 0.0003 mV); the gain and the busy current stayed within 0.1%, and the idle current at tt went from 0.0025 to 0.0027 uA.
@@ -805,6 +805,97 @@ The kick bench drives the comparator through the gilbert_load cell and 2 pF per 
      - 0.984 to 1.008
 
 A load sigma of 0.48% at tt, with the two loads drawn independently, puts about 1.4 mV sigma on the 0.21 V drop difference, inside the 1.5 mV of the offset budget. The pole and the 100 kHz loss hold over every seed, with the least pole at ss at 238 kHz (at least 230 kHz planned). The rhigh noise follows 4kTR within 1.6% on every seed, so mismatch does not silence the resistors in .noise.
+
+Comparator common-mode loop
+---------------------------
+
+The preamplifier's PMOS loads take their gates from the midpoint of the two rhigh resistors across their drains, so for the common mode the loads, the input pair's output resistance and the resistors form a feedback loop. ``benches/comparator_loop.py`` opens it at the load gates. It takes the comparator from the run's netlist, moves the gates of xl1 and xl2 onto a port of their own, makes the midpoint a port, and writes the copy beside the run, so the bench follows the cell with no size typed in. ``benches/comparator_loop.sp`` then runs the comparator as between strobes (busy high, strobe low, the latch precharged and loading the preamplifier outputs, the inputs at the IF common mode through 45 kOhm and 2 pF), with a voltage and a current injection at the break in two AC runs, combined as T = (Tv Ti - 1) / (Tv + Ti + 2). Both sides of the break keep their loading, which a plain voltage injection at the large gate capacitance would not. The combination was checked on a small circuit whose loop gain is known exactly. A third AC run closes the loop and injects a common-mode current through the tail's gate, and a rational fit of that response gives the closed loop's lowest complex pole pair, whose Q must agree with the phase margin.
+
+.. list-table:: comparator_loop, schematic, nominal matching, resized comparator with its wire loads
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - phase_margin_deg
+     - 74.0
+     - 79.2
+     - 68.4
+   * - unity_gain_mhz
+     - 1.11
+     - 0.84
+     - 1.44
+   * - loop_gain_db at 1 Hz
+     - 53.5
+     - 55.0
+     - 48.9
+   * - margin from the closed loop's poles (deg)
+     - 73.8
+     - 75.9
+     - 68.2
+   * - closed-loop peaking (at MHz)
+     - 1.048 (1.06)
+     - 1.034 (0.89)
+     - 1.048 (1.19)
+
+On the first comparator the bench gave 66.8, 72.6 and 61.9 degrees at tt, ss and ff (unity gain at 1.89, 1.51 and 2.31 MHz), and 61.80 to 62.05 degrees over 20 seeds at ff (``signoff sim signoff/gopmix.toml comparator_loop --corner ff --samples 20``), so mismatch moves the margin by a fraction of a degree. The resized comparator's larger loads and pair current lower the crossover and add margin. Each corner takes about 2 s.
+
+The margin and the closed-loop poles agree within 0.3 degrees at every corner. The hand estimate of the plan was corrected in two ways. The 1.11 peak near 2 MHz is there (1.111 at 2.0 MHz at tt, for a common-mode current into the drains), but it comes from a zero near 2.7 MHz in that injection path, while the poles have a Q of 0.68, so the margin is 67 degrees and not about 53. The resistors set the crossover, and the second pole sits at the preamplifier outputs (about 4.4 MHz at tt), so ss, with the largest resistors, has the most margin and ff the least.
+
+The planted fault ``faults/comparator_load_length.patch`` makes the PMOS loads ten times too long (20 um), a slip that a designer chasing the loads' offset could make. On the resized cell it gives 43.0, 56.3 and 38.2 degrees at tt, ss and ff, so the fault run fails comparator_stability. On the resized cell, an input pair ten times too wide gives 46.3, 69.9 and 47.4 degrees, midpoint resistors ten times too long 84.6, 86.7 and 81.5 degrees, rhigh 5 um wide 51.9, 49.7 and 56.7 degrees, and StrongARM inputs ten times too wide 71.2, 77.0 and 65.2 degrees, none under 45. On the first cell, the input pair ten times too wide gave 41.9 degrees at tt, and these slips did not cross 45 degrees: the midpoint resistors ten times too long (73.1, 79.1 and 66.2 degrees at tt, ss and ff) or ten times too short (65.0, 62.6 and 69.0 degrees), rhigh 5 um wide (60.3 degrees at ff), loads 20 um long (51.9 at tt, 48.1 at ff, where the resized cell's loads carry twice the current), loads 800 um wide (68.0 at ff), latch inputs 20 um wide (58.4 at ff) and a pair 80 um long (66.1 at ff). Added capacitance at the preamplifier outputs is the real hazard. On the first cell 200 fF per side gave 43.4 degrees at ff, so a kick or memory fix by output capacitance must be checked against this row. 20 fF across each resistor brought that case back to 55 degrees.
+
+Wire loads
+----------
+
+Every internal net of the blocks that are not drawn, and every wire between blocks, carries a capacitor to vss for its estimated wire, 0.15 fF per um of Metal1 or Metal2 and at least 1 fF. Each value has its length beside it in the cell. The comparator's are listed with its resizing above. The others come from these floorplans: the LO buffer centred on the core's top edge, so that lop and lon run as mirror images to the core's pins on its two sides (x = -41 and +41 um), the trim DAC with bit 5 in an upper row of 32 columns and bits 4 to 0 in a lower row at a 2 um pitch with the steering pairs and IF buses in the channel between, and the load's strips ordered p n n p p n n p at a 3 um pitch.
+
+.. list-table:: estimated wire loads outside the comparator
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Length
+     - Load
+   * - gopmix
+     - lop, lon, LO buffer to the core's pins
+     - 70 um each
+     - 10.5 fF each
+   * - lo_buffer
+     - a; b1, b2; c1, c2
+     - 6; 7; 2 um
+     - 1; 1.05; 1 fF
+   * - bias
+     - ibias, vtail, vbp inside the cell
+     - 15, 12, 10 um
+     - 2.25, 1.8, 1.5 fF
+   * - gilbert_load
+     - segment joints
+     - 4 or 10 um
+     - 1 or 1.5 fF
+   * - trim_dac
+     - ifp and ifn buses; vbp spine
+     - 70; 80 um
+     - 10.5; 12 fF
+   * - trim_dac
+     - t0 to t5
+     - 6, 9, 14, 23, 43, 37 um
+     - 1, 1.35, 2.1, 3.45, 6.45, 5.55 fF
+   * - trim_dac_bit of weight w
+     - n1 to n7 (strap of 2w um); c (2w + 2 um); tb
+     - 2 to 66 um
+     - max(1, 0.3 w) fF; max(1, 0.3 w + 0.3) fF; 1 fF
+
+Each series node of a DAC unit is one strap across its bit's columns, because LVS of a drawn DAC needs the shared nodes that m gives the schematic. The gilbert_core is drawn, so its own wiring, 8.7 fF of it on lop, is in its extraction. The lo_buffer bench now loads each output with the 10.5 fF that the top level carries and then with the reference core's own lop and lon, about 26 fF per output against the 22 fF that the buffer was sized for.
+
+With the new loads and the old benches, the mixer at tt (``signoff sim signoff/gopmix.toml mixer --corner tt``, extracted core, the first comparator) gave 14.698 dB against 14.699 dB, an LO rejection of 88.40 against 88.02 dB, done at 41.877 us both, 18.356 against 18.330 uA, 0.438 mV before and 0.127 mV after calibration, against 0.438 and 0.126 mV. The ss and ff runs completed too, within 0.01 dB of gain and 0.03 uA of supply of the last sign-off run. The LO buffer's supply rose from 0.093, 0.075 and 0.138 uA to 0.117, 0.099 and 0.166 uA at tt, ss and ff, from the 10.5 fF on each output. The load bench's pole moved by less than 0.1 kHz, and the DAC's steps and the LO buffer's crossings and skew by less than 0.1% and 1 ps. No mixer run stopped.
+
+Block benches at the core's operating point
+-------------------------------------------
+
+The trim DAC, LO buffer, comparator and kick benches take the IF common mode, the load and the quad's levels from a reference core in their own deck (``benches/core_reference.spice``): bias, gilbert_core and gilbert_load with the 2 pF next-stage loads and the sensor muted at 0.65 V through 10 kOhm, with the LO held (which steers the quad and keeps the common mode) or, in the LO buffer bench, driven by the buffer under test. The trim DAC and comparator benches add the DAC at code 100000, whose 0.40 uA lifts the common mode by 7 to 10 mV. The instance follows the device under test in each deck, so the device keeps its mismatch draws (the DAC's currents at tt seed 1 agree to seven digits with and without it), and the reference's own draws spread the common mode by 7 to 12 mV sigma over seeds. The DAC's step in mV now takes the load resistance from the reference's drop and current, where the old bench used 45 kOhm at every corner, so lsb_mv reads 0.602, 0.764 and 0.441 mV at tt, ss and ff (0.564, 0.492 and 0.623 mV before). The comparator bench's source impedance stays 45 kOhm and 2 pF per input.
+
+At the sign-off corners the reference gives 1.0018, 0.8041 and 1.1857 V with the DAC (1.00, 0.79 and 1.19 V before) and agrees with the supply bench's running-LO common mode within 0.1 mV, and its load resistance agrees with the load bench within 0.1%. The reference costs about 0.75 ms of one thread per time point. The DAC bench takes 10 to 14 s in place of 5 to 6 s, the LO buffer bench 67 to 77 s in place of 25 s, and the comparator bench about 5.5 min in place of about 3.3 min at tt. The comparator's 20-seed figures above were made with the common mode set from the supply (1.0, 0.79 and 1.19 V), before the comparator benches took the reference, which moves it by 2 to 14 mV at the sign-off corners.
 
 Crossings
 ---------

@@ -143,12 +143,12 @@ The last column says what has run so far, and whether each run simulated the sch
      - The comparator, trim DAC, bias, load and LO buffer carry no wire capacitance on their internal nets, nor do lop and lon between the LO buffer and the core.
      - medium
      - Every internal net of an undrawn block and every wire between blocks carries 0.15 fF per um of its estimated length, at least 1 fF.
-     - WIRES_RUN
+     - Rerun of the mixer at tt, ss and ff on the extracted core with the new loads (gain within 0.01 dB, supply within 0.03 uA, no stop), of the DAC, LO buffer, load and supply benches, and of the comparator and kick benches with the comparator's own loads, in the design notes. The 63 mixer runs of the CI run carry every load.
    * - W4
      - The comparator's preamplifier takes its load gates from the resistive midpoint of its own outputs, a common-mode loop that had no stability row.
      - medium
      - A locked row, comparator_stability, holds the loop's phase margin at 45 degrees or more at every corner.
-     - LOOP_RUN
+     - The comparator_loop bench opens the loop at the load gates with a voltage and a current injection, and checks the margin against the closed loop's poles. In CI at every corner: 74.0, 79.2 and 68.4 degrees at tt, ss and ff on the resized comparator. The planted fault of loads ten times too long (43.0 and 38.2 degrees at tt and ff) is caught by the row.
    * - W5
      - The fitted model has no ripple or offset current, so its LO and carrier feedthrough records are solver residue.
      - medium
@@ -163,12 +163,12 @@ The last column says what has run so far, and whether each run simulated the sch
      - The comparator, kick, DAC and LO buffer benches take the IF common mode and the load from the supply alone, so at the fast, hot, 1.08 V crossing they run at the ss operating point.
      - low
      - Each block bench takes its operating point from a reference instance of the core in its own deck.
-     - CROSSINGS_RUN
+     - The block benches with the reference core at the sign-off corners (1.0018, 0.8041 and 1.1857 V) and at the four crossings of make crossings, in the design notes.
    * - W8
      - The comparator's offset sigma is 0.75, 0.70 and 1.15 mV at tt, ss and ff, over its 0.6 mV budget.
      - medium
-     - OFFSET_FIX
-     - OFFSET_RUN
+     - Mismatch on one device group at a time (make comparator-groups) found the input pair at 0.60 mV at every corner and the StrongARM's cross-coupled pairs and inputs at ff. The preamplifier runs at twice the current with a pair of 312 um2 and loads of 320 um2, and the StrongARM's inputs and cross-coupled pairs are larger.
+     - make blocks-mc over 20 seeds on the schematic: 0.46, 0.45 and 0.59 mV sigma at tt, ss and ff, within the budget, with the kick memory under 0.002 mV. The 60 mismatch runs of the mixer in the CI run give the offsets before and after calibration, in the design notes.
    * - W9
      - At code 100000 and nominal matching the differential output stays within one step of zero through a power-down, so a wake-up bench at nominal matching cannot fail on it.
      - high
