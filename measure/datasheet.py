@@ -23,6 +23,7 @@ BENCH_NETLIST = {
     "model": "model against extracted core",
     "trim_dac": "schematic",
     "comparator_kick": "schematic",
+    "comparator_loop": "schematic",
     "logic": "RTL in Icarus with the model",
     "flow": "routed layout",
 }

@@ -73,9 +73,9 @@ The model bench fits the Verilog-A model from block runs at each corner and comp
 | bias | vdd vss ibias vtail vbp | NMOS diode on the 1 uA bench current (vtail), PMOS reference (vbp) |
 | gilbert_core | vdd vss rfp rfn lop lon vtail vbp ifp ifn | 16 uA tail, rhigh degeneration, weak-inversion input pair, quad, PMOS bleed; drawn (`layout/gilbert_core.py`) |
 | gilbert_load | vdd vss ifp ifn | 48 kOhm rhigh loads, 3.35 pF cap_cmim across the outputs |
-| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay for about 22 fF per output, crossing near 0.74 vdd on both edges |
+| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay for about 26 fF per output (the wire to the core's pins and the quad's gates), crossing near 0.77 vdd on both edges |
 | trim_dac | vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn | binary PMOS unit sources of 6.3 nA, a set bit steers into ifn |
-| comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (on while busy), self-timed StrongARM latch that precharges once decided, NAND latch |
+| comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (6 uA, on while busy) with PMOS loads biased from the midpoint of their drains, self-timed StrongARM latch that precharges once decided, NAND latch |
 | cal_sar | clk en lo_sense decision trim[5:0] strobe busy done | successive approximation with 16-strobe majority votes, clock gated by done |
 | gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated loads for the wiring between blocks |
 
@@ -106,6 +106,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make lu_b` | the project's own LU.b check on the drawn core |
 | `make extract CORNER=tt` | extracts the core, then reruns the core and mixer benches on it at one corner |
 | `make blocks-mc` | the comparator, kick, trim DAC and LO buffer benches over 20 seeds at tt, ss and ff |
+| `make comparator-groups` | the comparator's offset with mismatch on one device group at a time, over 20 seeds at tt, ss and ff (`groups/comparator_groups.toml`, not run by CI) |
 | `make crossings` | the mixer, noise and core benches at the crossings outside the three corners, and a late LO (`crossings/crossings.toml`, not run by CI) |
 | `make osdi` | the Verilog-A model `veriloga/gopmix.va`, compiled by OpenVAF into `build/veriloga/gopmix.osdi` |
 | `make model CORNER=ss` | fits the model from that corner's block runs, then compares its conversion gain with the transistors (bias, extracted core, load, LO buffer) |
@@ -116,7 +117,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make results SIGNOFF_BUILD=build/signoff` | copies the figures of the last `signoff run` into `doc/results/signoff.csv` |
 | `make datasheet` | writes [the datasheet](doc/datasheet.md) from `doc/results/`; it stops if a figure that it needs is missing |
 
-`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its logic bench runs cal_sar in Icarus against the model with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Four planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity), the IF capacitor ten times too large (caught by model_gain), the kept bit judged without the last strobe's vote (caught by logic_bench), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
+`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its comparator_loop bench opens the comparator preamplifier's common-mode loop at the load gates and prints its phase margin, its logic bench runs cal_sar in Icarus against the model with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Five planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity), the IF capacitor ten times too large (caught by model_gain), the comparator's PMOS loads ten times too long (caught by comparator_stability, the phase margin of the preamplifier's common-mode loop), the kept bit judged without the last strobe's vote (caught by logic_bench), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
 
 ## Layout rules of the project's own
 
