@@ -946,7 +946,7 @@ Crossings
      - 0.150
      - 0.090
 
-.. list-table:: crossings, extracted core, final netlist (``make crossings``)
+.. list-table:: crossings, extracted core, netlist before the comparator was resized (``make crossings``)
    :header-rows: 1
 
    * - Figure
@@ -994,6 +994,52 @@ Crossings
      - 13.52
      - 15.11
      - 13.23
+
+.. list-table:: crossings, extracted core, with the resized comparator and the wire loads of every undrawn block (``make crossings``)
+   :header-rows: 1
+
+   * - Figure
+     - ff 85 C 1.08 V bcs
+     - ff 85 C 1.08 V wcs
+     - ss -40 C 1.08 V bcs
+     - ss 85 C 1.08 V wcs
+   * - conv_gain_db
+     - 9.94
+     - 13.57
+     - 15.08
+     - 13.19
+   * - lo_rejection_db
+     - 86.3
+     - 92.5
+     - 89.9
+     - 98.1
+   * - untrimmed_mv / trimmed_mv
+     - 0.258 / 0.086
+     - 0.496 / 0.217
+     - 0.317 / 0.069
+     - 0.386 / 0.110
+   * - cal_time_us
+     - 41.88
+     - 41.88
+     - 41.88
+     - 41.88
+   * - supply_ua
+     - 19.34
+     - 19.34
+     - 17.05
+     - 18.16
+   * - input_noise_nv
+     - 26.48
+     - 26.34
+     - 20.10
+     - 26.91
+   * - pair_vds_min_v (core bench)
+     - 0.107
+     - 0.103
+     - 0.150
+     - 0.091
+
+Every row holds at every crossing on the repaired netlist. The gain moved by at most 0.02 dB against the run on the netlist before.
 
 Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en.
 
