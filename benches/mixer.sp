@@ -9,9 +9,8 @@ Gopmix whole mixer: calibration, then downconversion of the sensor carrier
 .param t_window=54.5u
 .param t_stop=64.5u
 
-* supply and bench current
+* supply
 vdd vdd 0 {vdd}
-ibias vdd ibias 1u
 
 * sensor: 20 mV peak differential at 1.1 MHz, muted until calibration is done
 vsensorp sensorp 0 sin(0.65 0.01 1.1meg {t_carrier})
@@ -28,6 +27,17 @@ ven en_source 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 ren en_source en 1k
 
 xdut vdd 0 ibias rfp rfn lo clk en ifp ifn done gopmix
+
+* bench current from the output device of a pmos mirror, as the chip's reference
+* gives it, with its real compliance
+* The input branch has a supply of its own, so the supply figure counts only the
+* 1 uA into ibias. An ideal source here stopped tt seed 16 with timestep too
+* small 1.4 ns into a falling lo edge, at node ibias. The mirror follows the dut,
+* so that every seed keeps its draws.
+vmirror mirror_supply 0 {vdd}
+imirror mirror_gate 0 1u
+xmirror_in mirror_gate mirror_gate mirror_supply mirror_supply sg13_lv_pmos w=4u l=4u
+xmirror_out ibias mirror_gate vdd vdd sg13_lv_pmos w=4u l=4u
 
 * next stage on the sensor chip
 cloadp ifp 0 2p
