@@ -163,6 +163,9 @@ Operating point of two ss seeds
 Clock buffer cost
    The kit buffer on cal_sar's clock input switched at every clock edge and added a third of the time points of the mixer run (46,900 against 31,000 at ss). The clock now goes straight to its input bridge. The logic's clock tree draws nothing in the co-simulation in either form.
 
+Mixer run stopped by the ideal bench current
+   The first CI run of the repaired netlist stopped tt seed 16 with timestep too small at 17.5014 us, 1.4 ns into a falling LO edge, with ngspice naming node ibias, the signature of the stops that the review saw on seeds and waveforms outside CI. A copy of that run folder rerun by hand stopped at the same time. The bench fed ibias from an ideal 1 uA source, which holds its current at any voltage, so a Newton step that leaves the diode off can drive the node far outside the supply. With the bench current taken from the output device of a PMOS mirror (4u/4u devices, the input branch on a supply of its own, placed after the mixer so that the seeds keep their draws), as the chip's reference gives it, the same seed completed (14.77 dB, 1.28 mV before and 0.72 mV after calibration). Both mixer decks now use the mirror. The noise, supply, core, ripple and model decks keep the ideal source, and the full test of the stops (a second seed draw and the edges of the input waveforms) has not run.
+
 Tool traps
    In a ``.control`` block, ``>`` in a ``let`` line is read as an output redirection and writes a file, so the benches compare with ``gt`` and ``lt``. A vector made by ``let`` belongs to the plot of its run and is gone after a reset. Verilator's -Wall rejects a non-blocking assignment in ``always_latch`` (COMBDLY), so the clock gate's latch uses a blocking one. vlnggen names its library after a .v source and leaves the name empty for .sv sources, so the make rule renames it.
 

@@ -178,7 +178,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - A bench current from a PMOS mirror whose input branch sits on the bench's supply counts the bench current twice and reads 1 uA in power-down.
      - medium
      - The mirror's output device sits on the bench's supply and its input branch on a source of its own.
-     - Not built yet. It comes with the power-down.
+     - Built in the two mixer decks, where the ideal source also stopped tt seed 16 at an LO edge (see W14). The other benches and the power-down figures come with the power-down.
    * - W11
      - The I/Q pair had no power-down for its divider, doubles the bias cell's wake-up slews, and its seeded calibrations would not fit the CI budget.
      - high
@@ -198,4 +198,4 @@ The last column says what has run so far, and whether each run simulated the sch
      - Mixer runs of seeds and input waveforms that CI does not run still stop at LO edges, 1.4 ns into a falling edge, so the cause of V1 was never found.
      - high
      - The cause is to be found in the circuit or the deck, and the datasheet is to state the input waveforms' tolerances, with the mixer run at their edges.
-     - Not built yet. It comes with the power-down, with the mixer's run time.
+     - One such stop (tt seed 16, node ibias, 1.4 ns into a falling LO edge) appeared in CI on the repaired netlist and went away with the PMOS mirror of W10 in place of the ideal bench current. The second seed draw and the runs at the edges of the input waveforms come with the power-down, with the mixer's run time.
