@@ -153,6 +153,8 @@ Comparator wire loads
    idle current, worst (uA), before / after       0.0025 / 0.0032          0.0006 / 0.0098         0.036 / 0.036
    =============================================  =======================  ======================  ======================
 
+   The kick bench over seeds ran at ff only: over seeds 1 to 19 (seed 20 was stopped by hand) kick_memory_mv is 0.00168 mean and 0.00199 mV worst, and kick_if_mv 0.0071 mean and 0.0075 mV worst. The 20-seed kick runs at tt and ss were stopped before they ended and have not been repeated. At nominal matching, with the benches at the reference core's common mode (``signoff sim signoff/gopmix.toml comparator_kick --corner tt,ss,ff``), kick_memory_mv is 0.00095, 0.00077 and 0.00109 mV and kick_if_mv 0.0048, 0.0010 and 0.0068 mV at tt, ss and ff, against 0.0009, 0.00001 and 0.0012 mV and 0.0004, 0.00002 and 0.0003 mV on the first cell.
+
    The group bench on the resized cell at ff, seeds 1 to 8 (``make comparator-groups GROUP_CORNERS=ff SEEDS=8``), against the same seeds before, sigma in mV: all on 0.562 (1.026), input pair 0.437 (0.757), PMOS loads 0.210 (0.247), StrongARM inputs 0.274 (0.519), rest of the latch 0.322 (0.537), rest 0.028 (0.086); the groups add up to the all-on offset within 0.004 mV in every seed.
 
    The sigma is below the 0.6 mV budget at every corner, but only just at ff, short of the 0.5 mV aimed at. Resizing alone runs into the input capacitance there: the pair's share is 5.5 mV um / sqrt(W L) and its gate takes about 5.6 fF per um2, so every halving of that share quadruples the 1.76 pF per input that the IF nodes and the bench's 45 kOhm source already see; and the latch's share at ff falls only with the gain, which the pair's small vds at ff (37 mV above vdsat) and the output time constant bound, or with larger StrongARM inputs, which kick harder.
