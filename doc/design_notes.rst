@@ -1096,6 +1096,49 @@ The block benches ran at the same four crossings on the schematic, at nominal ma
      - 0.092
      - 0.101
 
+On the repaired netlist the block benches take their operating point from the reference core at each crossing (``make crossings``, the blocks step, nominal matching). The trim DAC and LO buffer figures below come from ``signoff sim crossings/crossings.toml trim_dac lo_buffer`` with the same benches. The comparator ran at three of the crossings. Its run at ss, 85 C, 1.08 V and wcs and the kick bench at every crossing were stopped before they ended, to leave the machine to a CI run, and have not been repeated.
+
+.. list-table:: block benches at the crossings, reference core's operating point, repaired netlist
+   :header-rows: 1
+
+   * - Figure
+     - ff 85 C 1.08 V bcs
+     - ff 85 C 1.08 V wcs
+     - ss -40 C 1.08 V bcs
+     - ss 85 C 1.08 V wcs
+   * - IF common mode with the DAC at 100000 (V), R_L (kOhm)
+     - 0.939, 31.6
+     - 0.846, 52.5
+     - 0.914, 42.1
+     - 0.855, 52.5
+   * - comparator decision right at +-0.1 mV, decision time (ns)
+     - yes, 4.14
+     - yes, 3.95
+     - yes, 4.54
+     - not run
+   * - preamplifier gain, kick at the inputs (mV)
+     - 17.5, 1.69
+     - 23.4, 0.60
+     - 24.2, 0.84
+     - not run
+   * - trim DAC LSB and MSB steps (nA), every bit's sign
+     - 7.08, 225.1, +1
+     - 7.42, 237.8, +1
+     - 5.46, 174.7, +1
+     - 5.41, 173.0, +1
+   * - trim range, smaller side (mV)
+     - 13.86
+     - 24.17
+     - 14.24
+     - 17.59
+   * - LO buffer crossings, rising / falling (vdd), skew (ns)
+     - 0.789 / 0.783, 0.079
+     - 0.793 / 0.787, 0.079
+     - 0.765 / 0.758, 0.088
+     - 0.800 / 0.794, 0.097
+
+At the fast, hot, 1.08 V crossing with bcs passives the DAC's outputs have 0.141 V of headroom and its current falls by 5% against the bench at the ss operating point, which had printed a trim range of 32.27 mV there. The smallest trim range of any crossing, 13.86 mV, is still 2.7 times the largest offset before calibration in the CI run's 60 mismatch runs of the first comparator. The mid-code step (011111 to 100000) is 0.80 LSB there and 0.84 LSB at ff, with 0.14 and 0.13 V of headroom, and the DAC stays monotonic.
+
 The self-timed stop of the comparator works at the fast, hot, low-supply crossings: every decision at 0.1 mV is right, and the latch decides within 1.4 ns. The slowest decision, 2.12 ns at ss, 85 C and 1.08 V, leaves the 93.75 ns strobe-high half period far from its limit.
 
 Run time
