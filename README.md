@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the
 
 ## Results
 
-All figures in this table come from one run of `bash .ci/run` on a clean clone of this revision (the sign-off of `signoff/gopmix.toml` and of `signoff/gilbert_core.toml`, both SIGNOFF PASS). [The datasheet](doc/datasheet.md) holds the pins, the operating conditions, every row per corner, the current by block, the model's records and the plots, made by `make datasheet` from the same run. The whole mixer is simulated in ngspice with the calibration logic running, with gilbert_core from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such mixed figures "on the schematic", because not every block is drawn. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner, and all 63 mixer runs completed. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
+The table below and the datasheet are from the CI run of the revision before the comparator was resized and the undrawn blocks got their wire loads, and have not been renewed. On the repaired netlist the comparator's offset sigma is 0.46, 0.45 and 0.59 mV at tt, ss and ff over 20 seeds on the schematic (0.75, 0.70 and 1.15 mV before), the phase margin of its preamplifier's common-mode loop (comparator_stability, at least 45 degrees) is 74.0, 79.2 and 68.4 degrees on the schematic, and the mixer's figures that have run are in the design notes, each with its run. The mixer bench now takes its 1 uA bench current from a PMOS mirror. All figures in this table come from one run of `bash .ci/run` on a clean clone of that revision (the sign-off of `signoff/gopmix.toml` and of `signoff/gilbert_core.toml`, both SIGNOFF PASS). [The datasheet](doc/datasheet.md) holds the pins, the operating conditions, every row per corner, the current by block, the model's records and the plots, made by `make datasheet` from the same run. The whole mixer is simulated in ngspice with the calibration logic running, with gilbert_core from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such mixed figures "on the schematic", because not every block is drawn. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner, and all 63 mixer runs completed. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
 
 | Figure (row) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
