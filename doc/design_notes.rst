@@ -366,6 +366,32 @@ Every seed ends within the residual budget of 3.2 mV and the stretch row's 3 mV,
 
 The worst of them, ff seed 13, moves the wrong way, from -0.72 mV to +2.21 mV. Its IF waveform (read from the CI run's ``mixer.dat``) shows 2.4 mV of ripple and trial offsets of -1.06, +5.70, +2.30, +0.57, +1.47 and +1.88 mV over the six bits. The search decided -1.06 and +0.57 mV as negative and +2.30 mV as positive, so it steered correctly onto a comparator threshold about 2 mV from zero, with no kick or memory left in the path. The cause is the comparator's offset, over its budget at ff (1.15 mV sigma), and it stays open with that item in the pending list until the comparator's dominant device group is found and resized.
 
+Calibration with the resized comparator
+---------------------------------------
+
+The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized comparator, wire loads on every undrawn block, the PMOS mirror as bench current, extracted core) had completed every tt run when these figures were read, and its ss and ff runs were still going. The extracted core draws every finger on its own, so the seeds compare with the earlier CI run's seeds, whose draws of the core are the same, and the comparator's draws are new.
+
+.. list-table:: offset at the output, magnitudes in mV, extracted core, tt, 20 seeds
+   :header-rows: 1
+
+   * - Run
+     - Before, mean / worst (seed)
+     - After, mean / worst (seed)
+     - Ends further from zero
+     - Expected from the comparator's offset
+   * - first comparator
+     - 1.53 / 3.60
+     - 0.58 / 1.24 (12)
+     - 3 of 20
+     - 3.5
+   * - resized comparator
+     - 1.54 / 3.56 (2)
+     - 0.36 / 1.26 (12)
+     - 1 of 20 (seed 14)
+     - 1.5
+
+The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner) plus a uniform error of half an LSB exceeds the seed's offset before calibration. The only seed above the residual budget of 3.2 mV before calibration, seed 2 at 3.56 mV, ends at 0.36 mV. The mean after calibration falls from 0.58 to 0.36 mV with the comparator's offset, and the worst seed, seed 12, stays at 1.26 mV, which is its search's tie band rather than the comparator. The nominal run gives 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB and 17.14 uA at ss, and 10.51 dB and 19.80 uA at ff. The mirror gives the bias about 1% more current than the ideal source did, which raised the gain by about 0.07 dB at tt against the first CI attempt of this netlist (14.683 dB with the ideal source).
+
 Layout of the Gilbert core
 --------------------------
 
