@@ -390,7 +390,7 @@ The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized c
      - 1 of 20 (seed 14)
      - 1.5
 
-The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner) plus a uniform error of half an LSB exceeds the seed's offset before calibration. The only seed above the residual budget of 3.2 mV before calibration, seed 2 at 3.56 mV, ends at 0.36 mV. The mean after calibration falls from 0.58 to 0.36 mV with the comparator's offset, while the worst seed, seed 12, stays at 1.26 mV; its waveform was not read. The nominal run gives 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB and 17.14 uA at ss, and 10.51 dB and 19.80 uA at ff. The gain at tt is 0.07 dB above the first CI attempt of this netlist, which had the ideal bench current (14.683 dB). The mirror's output current was not measured.
+The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner) plus a uniform error of half an LSB exceeds the seed's offset before calibration. The only seed above the residual budget of 3.2 mV before calibration, seed 2 at 3.56 mV, ends at 0.36 mV. The mean after calibration falls from 0.58 to 0.36 mV with the comparator's offset, while the worst seed, seed 12, stays at 1.26 mV. Its IF waveform carries about 10 mV peak to peak of LO-rate ripple through the search, and the vote's tie band for such a ripple (about +-1.1 to +-1.4 mV) covers that residual. The nominal run gives 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB and 17.14 uA at ss, and 10.51 dB and 19.80 uA at ff. The gain at tt is 0.07 dB above the first CI attempt of this netlist, which had the ideal bench current (14.683 dB). The mirror's output current was not measured.
 
 Layout of the Gilbert core
 --------------------------
