@@ -4,7 +4,8 @@ Each variant is benches/comparator.sp ended after its offset search, with the
 comparator's devices switched by group. Every variant's deck is written into
 the run folder as comparator_VARIANT.sp, which runs by hand there with
 SPICE_USERINIT_DIR set to the run's spice folder. The bench's own devices (the
-reference diode and the two buffers) keep their mismatch in every variant.
+reference diode, the two buffers and the reference core) keep their mismatch
+in every variant.
 """
 
 import pathlib
@@ -36,7 +37,8 @@ def offset_deck():
     text = DECK.read_text().split("\n", 1)[1]
     if text.count(OFFSET_ONLY) != 1:
         raise SystemExit("comparator_groups: benches/comparator.sp no longer sets offset_only once")
-    return text.replace(OFFSET_ONLY, ".param offset_only = 1\n")
+    # signoff fills in $ROOT for the decks it runs itself, so this copy needs it too
+    return text.replace(OFFSET_ONLY, ".param offset_only = 1\n").replace("$ROOT", str(ROOT))
 
 
 def main():
