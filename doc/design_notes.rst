@@ -369,7 +369,7 @@ The worst of them, ff seed 13, moves the wrong way, from -0.72 mV to +2.21 mV. I
 Calibration with the resized comparator
 ---------------------------------------
 
-The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized comparator, wire loads on every undrawn block, the PMOS mirror as bench current, extracted core) had completed every tt run when these figures were read, and its ss and ff runs were still going. The extracted core draws every finger on its own, so the seeds compare with the earlier CI run's seeds, whose draws of the core are the same, and the comparator's draws are new.
+The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized comparator, wire loads on every undrawn block, the PMOS mirror as bench current, extracted core) had completed every tt run and 17 of the 20 ss runs when these figures were read, with no run stopped, and its other ss and ff runs were still going. The extracted core draws every finger on its own, so the seeds compare with the earlier CI run's seeds, whose draws of the core are the same, and the comparator's draws are new.
 
 .. list-table:: offset at the output, magnitudes in mV, extracted core, tt, 20 seeds
    :header-rows: 1
@@ -389,6 +389,8 @@ The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized c
      - 0.36 / 1.26 (12)
      - 1 of 20 (seed 14)
      - 1.5
+
+At ss, on the 17 seeds completed, the resized comparator gives 2.18 mV mean and 5.06 mV worst (seed 2) before calibration and 0.42 mV mean and 0.96 mV worst (seed 15) after it, against 2.23 / 5.14 and 0.47 / 1.61 mV over the 20 seeds of the first comparator. None of the 17 ends further from zero (0.6 expected), and the three that start above 3.2 mV (seeds 2, 12 and 15 at 5.06, 3.52 and 3.70 mV) end at 0.26, 0.96 and 0.96 mV.
 
 The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner) plus a uniform error of half an LSB exceeds the seed's offset before calibration. The only seed above the residual budget of 3.2 mV before calibration, seed 2 at 3.56 mV, ends at 0.36 mV. The mean after calibration falls from 0.58 to 0.36 mV with the comparator's offset, while the worst seed, seed 12, stays at 1.26 mV. Its IF waveform carries about 10 mV peak to peak of LO-rate ripple through the search, and the vote's tie band for such a ripple (about +-1.1 to +-1.4 mV) covers that residual. The nominal run gives 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB and 17.14 uA at ss, and 10.51 dB and 19.80 uA at ff. The gain at tt is 0.07 dB above the first CI attempt of this netlist, which had the ideal bench current (14.683 dB). The mirror's output current was not measured.
 
