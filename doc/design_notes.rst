@@ -153,7 +153,28 @@ Comparator wire loads
    idle current, worst (uA), before / after       0.0025 / 0.0032          0.0006 / 0.0098         0.036 / 0.036
    =============================================  =======================  ======================  ======================
 
-   The kick bench over seeds ran at ff only: over seeds 1 to 19 (seed 20 was stopped by hand) kick_memory_mv is 0.00168 mean and 0.00199 mV worst, and kick_if_mv 0.0071 mean and 0.0075 mV worst. The 20-seed kick runs at tt and ss were stopped before they ended and have not been repeated. At nominal matching, with the benches at the reference core's common mode (``signoff sim signoff/gopmix.toml comparator_kick --corner tt,ss,ff``), kick_memory_mv is 0.00095, 0.00077 and 0.00109 mV and kick_if_mv 0.0048, 0.0010 and 0.0068 mV at tt, ss and ff, against 0.0009, 0.00001 and 0.0012 mV and 0.0004, 0.00002 and 0.0003 mV on the first cell.
+   A first kick bench over seeds, with the common mode set from the supply, ran at ff only: over seeds 1 to 19 (seed 20 was stopped by hand) kick_memory_mv is 0.00168 mean and 0.00199 mV worst, and kick_if_mv 0.0071 mean and 0.0075 mV worst. At nominal matching, with the benches at the reference core's common mode (``signoff sim signoff/gopmix.toml comparator_kick --corner tt,ss,ff``), kick_memory_mv is 0.00095, 0.00077 and 0.00109 mV and kick_if_mv 0.0048, 0.0010 and 0.0068 mV at tt, ss and ff, against 0.0009, 0.00001 and 0.0012 mV and 0.0004, 0.00002 and 0.0003 mV on the first cell.
+
+   The table above was made with the bench's common mode set from the supply. With the comparator and kick benches at the reference core's common mode, code 100000 (see the section on the block benches at the core's operating point), ``signoff sim signoff/gopmix.toml comparator comparator_kick --corner tt,ss,ff --samples 20 -j 8`` (the same runs as ``make blocks-mc BLOCK_BENCHES="comparator comparator_kick"``, schematic, 48.5 min on 8 cores) gave on the resized cell with its wire loads:
+
+   =============================================  =======================  ======================  ======================
+   figure                                         tt                       ss                      ff
+   =============================================  =======================  ======================  ======================
+   IF common mode, mean (least to greatest, V)    0.998 (0.988 to 1.007)   0.797 (0.782 to 0.814)  1.183 (1.178 to 1.189)
+   offset mean / sigma (mV)                       -0.218 / 0.461           -0.199 / 0.450          -0.287 / 0.571
+   offset worst (mV, seed)                        0.962 (18)               0.967 (18)              1.103 (3)
+   decision at 0.1 mV, mean / worst (ns)          3.205 / 3.298            4.372 / 4.506           3.541 / 3.612
+   decision right at +-0.1 mV                     20 of 20                 20 of 20                20 of 20
+   kick_mv mean / worst                           0.725 / 0.838            0.315 / 0.323           2.415 / 2.626
+   preamp gain, mean                              24.96                    32.20                   18.34
+   step to 63% through 45 kOhm, mean (us)         0.284                    0.290                   0.275
+   busy current, mean (uA)                        5.94                     5.79                    6.03
+   idle current, worst (uA)                       0.0032                   0.0098                  0.036
+   kick_memory_mv, mean / worst (seed)            0.00119 / 0.00305 (19)   0.00084 / 0.00126 (19)  0.00094 / 0.00214 (19)
+   kick_if_mv, mean / worst                       0.0047 / 0.0075          0.0009 / 0.0014         0.0071 / 0.0076
+   =============================================  =======================  ======================  ======================
+
+   The offset that the calibration sees from the comparator is 0.46, 0.45 and 0.57 mV sigma at tt, ss and ff, inside the 0.6 mV budget at every corner, and the move to the core's common mode (2 to 14 mV from the supply-set one at the sign-off corners, 7 to 8 mV sigma over seeds from the reference core's own draws) took 0.014 mV off the ff sigma. The kick memory's worst seed, 0.0030 mV at tt, is a tenth of comparator_memory's 0.03 mV; the kick bench over seeds now ran at all three corners, and the ff figures agree with the earlier 19-seed run at ff (0.0020 mV worst).
 
    The group bench on the resized cell at ff, seeds 1 to 8 (``make comparator-groups GROUP_CORNERS=ff SEEDS=8``), against the same seeds before, sigma in mV: all on 0.562 (1.026), input pair 0.437 (0.757), PMOS loads 0.210 (0.247), StrongARM inputs 0.274 (0.519), rest of the latch 0.322 (0.537), rest 0.028 (0.086); the groups add up to the all-on offset within 0.004 mV in every seed.
 
@@ -928,7 +949,7 @@ Block benches at the core's operating point
 
 The trim DAC, LO buffer, comparator and kick benches take the IF common mode, the load and the quad's levels from a reference core in their own deck (``benches/core_reference.spice``): bias, gilbert_core and gilbert_load with the 2 pF next-stage loads and the sensor muted at 0.65 V through 10 kOhm, with the LO held (which steers the quad and keeps the common mode) or, in the LO buffer bench, driven by the buffer under test. The trim DAC and comparator benches add the DAC at code 100000, whose 0.40 uA lifts the common mode by 7 to 10 mV. The instance follows the device under test in each deck, so the device keeps its mismatch draws (the DAC's currents at tt seed 1 agree to seven digits with and without it), and the reference's own draws spread the common mode by 7 to 12 mV sigma over seeds. The DAC's step in mV now takes the load resistance from the reference's drop and current, where the old bench used 45 kOhm at every corner, so lsb_mv reads 0.602, 0.764 and 0.441 mV at tt, ss and ff (0.564, 0.492 and 0.623 mV before). The comparator bench's source impedance stays 45 kOhm and 2 pF per input.
 
-At the sign-off corners the reference gives 1.0018, 0.8041 and 1.1857 V with the DAC (1.00, 0.79 and 1.19 V before) and agrees with the supply bench's running-LO common mode within 0.1 mV, and its load resistance agrees with the load bench within 0.1%. The reference costs about 0.75 ms of one thread per time point. The DAC bench takes 10 to 14 s in place of 5 to 6 s, the LO buffer bench 67 to 77 s in place of 25 s, and the comparator bench about 5.5 min in place of about 3.3 min at tt. The comparator's 20-seed figures above were made with the common mode set from the supply (1.0, 0.79 and 1.19 V), before the comparator benches took the reference, which moves it by 2 to 14 mV at the sign-off corners.
+At the sign-off corners the reference gives 1.0018, 0.8041 and 1.1857 V with the DAC (1.00, 0.79 and 1.19 V before) and agrees with the supply bench's running-LO common mode within 0.1 mV, and its load resistance agrees with the load bench within 0.1%. The reference costs about 0.75 ms of one thread per time point. The DAC bench takes 10 to 14 s in place of 5 to 6 s, the LO buffer bench 67 to 77 s in place of 25 s, and the comparator bench about 5.5 min in place of about 3.3 min at tt. The comparator's first 20-seed figures of the resized cell were made with the common mode set from the supply (1.0, 0.79 and 1.19 V), before the comparator benches took the reference, which moves it by 2 to 14 mV at the sign-off corners; the comparator and kick benches over 20 seeds were then run again at the reference's common mode, with the results in the section on the comparator's wire loads (0.46, 0.45 and 0.57 mV sigma).
 
 Crossings
 ---------
@@ -1124,7 +1145,7 @@ The block benches ran at the same four crossings on the schematic, at nominal ma
      - 0.092
      - 0.101
 
-On the repaired netlist the block benches take their operating point from the reference core at each crossing (``make crossings``, the blocks step, nominal matching). The trim DAC and LO buffer figures below come from ``signoff sim crossings/crossings.toml trim_dac lo_buffer`` with the same benches. The comparator ran at three of the crossings. Its run at ss, 85 C, 1.08 V and wcs and the kick bench at every crossing were stopped before they ended, to leave the machine to a CI run, and have not been repeated.
+On the repaired netlist the block benches take their operating point from the reference core at each crossing (``make crossings``, the blocks step, nominal matching). The trim DAC and LO buffer figures below come from ``signoff sim crossings/crossings.toml trim_dac lo_buffer`` with the same benches. The comparator and kick figures come from one later run of both benches at all four crossings, ``signoff sim crossings/crossings.toml comparator comparator_kick --corner ff_hot_low_bcs,ff_hot_low_wcs,ss_cold_low_bcs,ss_hot_low_wcs -j 8`` (3.5 min on 8 cores); the three comparator figures of an earlier, stopped run agree with it to the digits shown.
 
 .. list-table:: block benches at the crossings, reference core's operating point, repaired netlist
    :header-rows: 1
@@ -1143,12 +1164,22 @@ On the repaired netlist the block benches take their operating point from the re
      - yes, 4.14
      - yes, 3.95
      - yes, 4.54
-     - not run
+     - yes, 5.33
    * - preamplifier gain, kick at the inputs (mV)
      - 17.5, 1.69
      - 23.4, 0.60
      - 24.2, 0.84
-     - not run
+     - 22.7, 0.55
+   * - kick_memory_mv, kick_if_mv
+     - 0.00066, 0.0018
+     - 0.00172, 0.0008
+     - 0.00039, 0.0040
+     - 0.00054, 0.0011
+   * - comparator busy / idle current (uA)
+     - 5.72 / 0.027
+     - 5.63 / 0.027
+     - 5.99 / 0.0007
+     - 5.52 / 0.0002
    * - trim DAC LSB and MSB steps (nA), every bit's sign
      - 7.08, 225.1, +1
      - 7.42, 237.8, +1
@@ -1167,7 +1198,7 @@ On the repaired netlist the block benches take their operating point from the re
 
 At the fast, hot, 1.08 V crossing with bcs passives the DAC's outputs have 0.141 V of headroom and its current falls by 5% against the bench at the ss operating point, which had printed a trim range of 32.27 mV there. The smallest trim range of any crossing, 13.86 mV, is still 2.7 times the largest offset before calibration in the CI run's 60 mismatch runs of the first comparator. The mid-code step (011111 to 100000) is 0.80 LSB there and 0.84 LSB at ff, with 0.14 and 0.13 V of headroom, and the DAC stays monotonic.
 
-The self-timed stop of the comparator works at the fast, hot, low-supply crossings: every decision at 0.1 mV is right, and the latch decides within 1.4 ns. The slowest decision, 2.12 ns at ss, 85 C and 1.08 V, leaves the 93.75 ns strobe-high half period far from its limit.
+On the first comparator, with the supply-set common mode (the table before), the self-timed stop worked at the fast, hot, low-supply crossings: every decision at 0.1 mV was right, and the latch decided within 1.4 ns, the slowest in 2.12 ns at ss, 85 C and 1.08 V. On the resized comparator at the reference core's operating point every decision at 0.1 mV is right at all four crossings, the slowest in 5.33 ns at ss, 85 C and 1.08 V, still far inside the 93.75 ns strobe-high half period, and the kick memory is at most 0.0017 mV, a seventeenth of comparator_memory's 0.03 mV.
 
 Run time
 --------

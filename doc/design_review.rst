@@ -18,7 +18,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - An NMOS StrongARM on the IF outputs (1.0 V common mode at tt, 1.19 V at ff) has a pre-latch gain near 1, so its latch mismatch reaches the input undivided (3 to 5 mV sigma at ff). The worst of 20 seeds then exceeds 8 mV, and each strobe pulls a common-mode dip from the IF nodes.
      - high
      - A weak-inversion preamplifier with a gain of 10 or more and input devices of at least 100 um2 sits ahead of the StrongARM, powered only while busy. Comparator offset budget 0.6 mV sigma at each corner's IF common mode.
-     - Comparator bench at each corner's IF common mode (input offset, decision time at 0.1 mV, kick). Run at tt, ss and ff on the schematic at nominal matching, and over 20 seeds (make blocks-mc): the offset sigma was 0.75, 0.70 and 1.15 mV, over the 0.6 mV budget. Mismatch on one device group at a time (make comparator-groups) found the input pair at 0.60 mV everywhere and the StrongARM's cross-coupled pairs and inputs at ff; resized, the sigma is 0.46, 0.45 and 0.59 mV, within the budget but close to it at ff, and stands in the pending list.
+     - Comparator bench at each corner's IF common mode (input offset, decision time at 0.1 mV, kick). Run at tt, ss and ff on the schematic at nominal matching, and over 20 seeds (make blocks-mc): the offset sigma was 0.75, 0.70 and 1.15 mV, over the 0.6 mV budget. Mismatch on one device group at a time (make comparator-groups) found the input pair at 0.60 mV everywhere and the StrongARM's cross-coupled pairs and inputs at ff; resized, the sigma is 0.46, 0.45 and 0.57 mV over 20 seeds at the reference core's common mode, within the budget at every corner but close to it at ff.
    * - R2
      - A signed offset or a negative supply current meets a lone maximum by its sign alone, so half the seeds of a trimmed offset fail and ngspice's supply current reads negative.
      - high
@@ -168,7 +168,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The comparator's offset sigma is 0.75, 0.70 and 1.15 mV at tt, ss and ff, over its 0.6 mV budget.
      - medium
      - Mismatch on one device group at a time (make comparator-groups) found the input pair at 0.60 mV at every corner and the StrongARM's cross-coupled pairs and inputs at ff. The preamplifier runs at twice the current with a pair of 312 um2 and loads of 320 um2, and the StrongARM's inputs and cross-coupled pairs are larger.
-     - make blocks-mc over 20 seeds on the schematic: 0.46, 0.45 and 0.59 mV sigma at tt, ss and ff, within the budget, with the kick memory under 0.002 mV. The 60 mismatch runs of the mixer in the CI run give the offsets before and after calibration, in the design notes.
+     - make blocks-mc over 20 seeds on the schematic at the reference core's common mode: 0.46, 0.45 and 0.57 mV sigma at tt, ss and ff, within the budget, with the kick memory at most 0.0031 mV over the same seeds. The 60 mismatch runs of the mixer in the CI run give the offsets before and after calibration, in the design notes.
    * - W9
      - At code 100000 and nominal matching the differential output stays within one step of zero through a power-down, so a wake-up bench at nominal matching cannot fail on it.
      - high
