@@ -1095,7 +1095,7 @@ Crossings
 
 Every row holds at every crossing on the repaired netlist. The gain moved by at most 0.02 dB against the run on the netlist before.
 
-Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en.
+Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en. On the repaired netlist (resized comparator, wire loads on every undrawn block) the late LO at ss (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 6.1 min of one thread) gave 18.622 dB, 85.8 dB of LO rejection, 0.525 mV before and 0.116 mV after calibration, 17.14 uA, and done 52.19 us after en.
 
 With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is a design failure noted above. 
 
