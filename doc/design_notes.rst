@@ -178,6 +178,21 @@ Comparator wire loads
 
    The group bench on the resized cell at ff, seeds 1 to 8 (``make comparator-groups GROUP_CORNERS=ff SEEDS=8``), against the same seeds before, sigma in mV: all on 0.562 (1.026), input pair 0.437 (0.757), PMOS loads 0.210 (0.247), StrongARM inputs 0.274 (0.519), rest of the latch 0.322 (0.537), rest 0.028 (0.086); the groups add up to the all-on offset within 0.004 mV in every seed.
 
+   The group bench on the resized cell at the reference core's common mode (``make comparator-groups``, seeds 1 to 20 at tt and ff; at ss the run was stopped after seeds 1 to 15 to free the machine, and the other five seeds were not run), sigma / mean in mV:
+
+   =============  ==============  ==============  ==============
+   group          tt (20 seeds)   ss (15 seeds)   ff (20 seeds)
+   =============  ==============  ==============  ==============
+   all on         0.461 / -0.218  0.435 / -0.140  0.570 / -0.288
+   input pair     0.345 / -0.142  0.367 / -0.144  0.345 / -0.143
+   PMOS loads     0.233 / -0.039  0.185 / -0.013  0.235 / -0.038
+   latch inputs   0.169 / -0.010  0.108 / +0.021  0.320 / -0.008
+   rest of latch  0.096 / -0.021  0.025 / -0.003  0.333 / -0.080
+   rest           0.013 / -0.005  0.001 / +0.001  0.047 / -0.018
+   =============  ==============  ==============  ==============
+
+   The all-on variant reproduces the comparator bench's 20 seeds at tt and ff (0.461 and 0.570 mV against 0.461 and 0.571 mV), and the groups add up to the all-on offset within 0.005 mV in every seed; the midpoint resistors and the tail move it by less than 1 uV. The input pair is now 0.35 mV at every corner, as the sizing expected, and the StrongARM (its inputs and the rest of the latch together, about 0.46 mV) is the largest share at ff, where the preamplifier's gain is lowest (18). A further cut at ff would come from the latch behind more preamplifier gain, not from the pair.
+
    The sigma is below the 0.6 mV budget at every corner, but only just at ff, short of the 0.5 mV aimed at. Resizing alone runs into the input capacitance there: the pair's share is 5.5 mV um / sqrt(W L) and its gate takes about 5.6 fF per um2, so every halving of that share quadruples the 1.76 pF per input that the IF nodes and the bench's 45 kOhm source already see; and the latch's share at ff falls only with the gain, which the pair's small vds at ff (37 mV above vdsat) and the output time constant bound, or with larger StrongARM inputs, which kick harder.
 
 Operating point of two ss seeds
