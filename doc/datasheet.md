@@ -10,7 +10,7 @@ Every figure below names the run that made it. Sign-off figures come from the la
 
 | Pin | Direction | Range | Load or drive |
 |---|---|---|---|
-| vdd | supply | 1.08 to 1.32 V | 18.33 uA at tt after calibration |
+| vdd | supply | 1.08 to 1.32 V | 18.55 uA at tt after calibration |
 | vss | ground | 0 V | |
 | ibias | input | sinks 1 uA from a source on vdd, pin at 0.258 V at tt | NMOS diode of the bias cell |
 | rfp, rfn | input | common mode 0.6 to 0.7 V, 20 mV peak differential | gates of the input pair, driven through 10 kOhm each |
@@ -45,28 +45,29 @@ Each row of the specification and the project's own rows, with the worst figure 
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
-| Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.70 |  |  | extracted core | met |
-| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.70 | 18.62 | 10.42 | extracted core | met |
-| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.24 | 1.61 | 2.19 | extracted core | met |
-| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.24 | 1.61 | 2.19 | extracted core | stretch, met |
-| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.60 | 5.14 | 2.29 | extracted core | reported |
+| Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.76 |  |  | extracted core | met |
+| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 | 18.62 | 10.51 | extracted core | met |
+| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.26 | 0.963 | 0.926 | extracted core | met |
+| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.26 | 0.963 | 0.926 | extracted core | stretch, met |
+| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.56 | 5.06 | 2.27 | extracted core | reported |
 | Enable to settled trim code (calibration_time) | at most 50 us | 41.88 | 41.88 | 41.88 | extracted core | met |
-| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 88.02 | 87.97 | 83.12 | extracted core | met |
-| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 27.89 | 30.74 | 24.88 | extracted core | reported |
+| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 88.83 | 85.63 | 83.73 | extracted core | met |
+| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.09 | 30.95 | 25.06 | extracted core | reported |
 | Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 | 20.21 | 26.11 | extracted core | met |
-| Supply current, typical corner (supply_current) | at most 36 uA | 18.33 |  |  | extracted core | met |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 | 0.130 | 0.0022 | model against extracted core | met |
+| Supply current, typical corner (supply_current) | at most 36 uA | 18.55 |  |  | extracted core | met |
+| Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 | 79.23 | 68.40 | schematic | met |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 | 0.130 | 0.0021 | model against extracted core | met |
 | Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus with the model | met |
 | Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL in Icarus with the model | met |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | routed layout | met |
 | Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 17.10 |  |  | routed layout | met |
 | Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 |  |  | routed layout | met |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | schematic | met |
-| Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00091 | 1.1e-05 | 0.0012 | schematic | met |
+| Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 | 0.00077 | 0.0011 | schematic | met |
 | Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 | 18.50 | 10.55 | model against extracted core | met |
 | Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 |  |  | extracted core | stretch, met |
 | Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 |  |  | extracted core | stretch, met |
-| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.092 |  |  | extracted core | stretch, met |
+| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.118 |  |  | extracted core | stretch, met |
 | Trim DAC at code 100000, supply current (current_dac) | at most 0.5 uA | 0.378 |  |  | extracted core | stretch, met |
 | Comparator with the preamplifier off and the strobe stopped, supply current (current_comparator) | at most 0.1 uA | 0.00061 |  |  | extracted core | stretch, met |
 | Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 | 18.63 | 10.55 | extracted core | met |
@@ -77,9 +78,9 @@ The calibration runs with the LO running and the carrier muted, so it nulls what
 
 | Corner | Before, median | Before, worst | After, median | After, worst | Seeds further from zero |
 |---|---|---|---|---|---|
-| tt | 1.41 mV | 3.60 mV | 0.585 mV | 1.24 mV | 3 of 20 |
-| ss | 2.03 mV | 5.14 mV | 0.396 mV | 1.61 mV | 1 of 20 |
-| ff | 0.863 mV | 2.29 mV | 0.644 mV | 2.19 mV | 7 of 20 |
+| tt | 1.41 mV | 3.56 mV | 0.228 mV | 1.26 mV | 1 of 20 |
+| ss | 2.03 mV | 5.06 mV | 0.285 mV | 0.963 mV | 0 of 20 |
+| ff | 0.865 mV | 2.27 mV | 0.389 mV | 0.926 mV | 5 of 20 |
 
 ![Offset before and after calibration](figures/datasheet_offset.png)
 
@@ -93,7 +94,7 @@ After en rises, cal_sar waits 32 clocks with the code at 100000 and counts 4 LO 
 
 Enable to done measured in the mixer bench: 41.88 us at tt, 41.88 us at ss, 41.88 us at ff.
 
-With the LO starting 10 us after en, done rises 52.19 us after en (make crossings mixer_late_lo bench, extracted core). The limit of 50 us holds when the LO runs within about 7.8 us of en.
+With the LO starting 10 us after en, done rises 52.19 us after en (make crossings mixer_late_lo bench, extracted core, resized comparator and wire loads). The limit of 50 us holds when the LO runs within about 7.8 us of en.
 
 ## Supply current by block
 
@@ -103,11 +104,11 @@ Taken after done at code 100000 with the LO running, from one supply source per 
 |---|---|---|
 | Gilbert core and loads | 15.89 uA | 16 uA |
 | Bias, with the bench current | 1.95 uA | 3 uA |
-| LO buffer at 1 MHz | 0.092 uA | 1 uA |
+| LO buffer at 1 MHz | 0.118 uA | 1 uA |
 | Trim DAC | 0.378 uA | 0.5 uA |
 | Comparator, preamplifier off | 0.00061 uA | 0.1 uA |
 | cal_sar after done, from the flow's power report at the typical library | 3.99 uA | 0.5 uA |
-| Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | 18.33 uA | 36 uA limit |
+| Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | 18.55 uA | 36 uA limit |
 
 ## Verilog-A model
 
@@ -117,7 +118,7 @@ veriloga/gopmix.va describes the mixer with the input pair's degenerated transco
 |---|---|---|---|
 | Model conversion gain (dB) | 14.69 | 18.50 | 10.55 |
 | Transistor conversion gain, bias, extracted core, load, LO buffer (dB) | 14.72 | 18.63 | 10.55 |
-| Difference, magnitude (dB) | 0.032 | 0.130 | 0.0022 |
+| Difference, magnitude (dB) | 0.032 | 0.130 | 0.0021 |
 
 ![Model against transistors](figures/model_agreement.png)
 
@@ -159,10 +160,10 @@ Outside the sign-off corners the mixer ran at the crossings that the supply and 
 
 | Crossing | Conversion gain | LO rejection | Run |
 |---|---|---|---|
-| ff 85 C 1.08 V bcs | 9.95 dB | 85.40 dB | make crossings mixer bench, extracted core of the signed-off netlist |
-| ff 85 C 1.08 V wcs | 13.59 dB | 90.90 dB | make crossings mixer bench, extracted core of the signed-off netlist |
-| ss -40 C 1.08 V bcs | 15.09 dB | 89 dB | make crossings mixer bench, extracted core of the signed-off netlist |
-| ss 85 C 1.08 V wcs | 13.21 dB | 95 dB | make crossings mixer bench, extracted core of the signed-off netlist |
+| ff 85 C 1.08 V bcs | 9.94 dB | 86.30 dB | make crossings mixer bench, extracted core, resized comparator and wire loads |
+| ff 85 C 1.08 V wcs | 13.57 dB | 92.50 dB | make crossings mixer bench, extracted core, resized comparator and wire loads |
+| ss -40 C 1.08 V bcs | 15.08 dB | 89.90 dB | make crossings mixer bench, extracted core, resized comparator and wire loads |
+| ss 85 C 1.08 V wcs | 13.19 dB | 98.10 dB | make crossings mixer bench, extracted core, resized comparator and wire loads |
 
 ![Conversion gain over corners and crossings](figures/datasheet_gain.png)
 
