@@ -18,32 +18,33 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the
 
 ## Results
 
-The table below and the datasheet are from the CI run of the revision before the comparator was resized and the undrawn blocks got their wire loads, and have not been renewed. On the repaired netlist the comparator's offset sigma is 0.46, 0.45 and 0.59 mV at tt, ss and ff over 20 seeds on the schematic (0.75, 0.70 and 1.15 mV before), the phase margin of its preamplifier's common-mode loop (comparator_stability, at least 45 degrees) is 74.0, 79.2 and 68.4 degrees on the schematic, and the mixer's figures that have run are in the design notes, each with its run. The mixer bench now takes its 1 uA bench current from a PMOS mirror. All figures in this table come from one run of `bash .ci/run` on a clean clone of that revision (the sign-off of `signoff/gopmix.toml` and of `signoff/gilbert_core.toml`, both SIGNOFF PASS). [The datasheet](doc/datasheet.md) holds the pins, the operating conditions, every row per corner, the current by block, the model's records and the plots, made by `make datasheet` from the same run. The whole mixer is simulated in ngspice with the calibration logic running, with gilbert_core from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such mixed figures "on the schematic", because not every block is drawn. The mixer bench is `benches/mixer.sp`, the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner, and all 63 mixer runs completed. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
+All figures in this table come from one run of `bash .ci/run` on a clean clone of the revision with the resized comparator and the wire loads of every undrawn block (the sign-off of `signoff/gopmix.toml` and of `signoff/gilbert_core.toml`, both SIGNOFF PASS, 3163 s on 8 cores), copied into `doc/results/signoff.csv` by `make results`. [The datasheet](doc/datasheet.md) holds the pins, the operating conditions, every row per corner, the current by block, the model's records and the plots, made by `make datasheet` from the same file. The whole mixer is simulated in ngspice with the calibration logic running, with gilbert_core from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such mixed figures "on the schematic", because not every block is drawn. The mixer bench is `benches/mixer.sp`, with its 1 uA bench current from a PMOS mirror, and the noise bench `benches/noise.sp`. Mismatch rows use 20 fixed seeds (1 to 20 of the tool's draw) at each corner, and all 63 mixer runs completed. Corners are tt (1.20 V, 27 C, typical passives), ss (1.08 V, -40 C, rhigh and cap_cmim wcs) and ff (1.32 V, 85 C, bcs).
 
 | Figure (row) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Conversion gain, calibrated (function_tt, conversion_gain) | at least 8 dB | 14.70 dB | 18.62 dB | 10.42 dB | met, extracted core |
-| Output offset after calibration, worst seed (offset_trimmed) | at most 8 mV | 1.24 mV | 1.61 mV | 2.19 mV | met, extracted core |
-| Output offset after calibration, stretch (offset_trimmed_3mv) | at most 3 mV | 1.24 mV | 1.61 mV | 2.19 mV | stretch, met |
-| Output offset before calibration, worst seed (offset_untrimmed) | reported | 3.60 mV | 5.14 mV | 2.29 mV | reported |
+| Conversion gain, calibrated (function_tt, conversion_gain) | at least 8 dB | 14.76 dB | 18.62 dB | 10.51 dB | met, extracted core |
+| Output offset after calibration, worst seed (offset_trimmed) | at most 8 mV | 1.26 mV | 0.963 mV | 0.926 mV | met, extracted core |
+| Output offset after calibration, stretch (offset_trimmed_3mv) | at most 3 mV | 1.26 mV | 0.963 mV | 0.926 mV | stretch, met |
+| Output offset before calibration, worst seed (offset_untrimmed) | reported | 3.56 mV | 5.06 mV | 2.27 mV | reported |
 | Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | met, extracted core |
-| LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 88.0 dB | 88.0 dB | 83.1 dB | met, extracted core |
-| LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 27.9 dB | 30.7 dB | 24.9 dB | reported |
+| LO component below the IF tone, nominal matching (lo_rejection) | at least 30 dB | 88.8 dB | 85.6 dB | 83.7 dB | met, extracted core |
+| LO component below the IF tone, worst seed (lo_rejection_mismatch) | reported | 28.1 dB | 30.9 dB | 25.1 dB | reported |
 | Input-referred noise at 100 kHz, .noise estimate (input_noise) | at most 80 nV/rtHz | 23.4 | 20.2 | 26.1 | met, extracted core |
-| Supply current (supply_current) | at most 36 uA at tt | 18.33 uA | 17.02 uA | 19.49 uA | met, extracted core (tt) |
+| Supply current (supply_current) | at most 36 uA at tt | 18.55 uA | 17.14 uA | 19.80 uA | met, extracted core (tt) |
+| Comparator preamplifier's common-mode loop, phase margin (comparator_stability) | at least 45 deg | 74.0 deg | 79.2 deg | 68.4 deg | met on the schematic |
 | Model gain against transistors, magnitude (model_agreement) | at most 1 dB | 0.032 dB | 0.130 dB | 0.002 dB | met, model against extracted core |
 | Model conversion gain (model_gain, the project's own) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | met, model |
 | Failed checks of the logic bench (logic_bench) | 0 | 0 | | | met, RTL in Icarus against the model at tt |
 | Unknown outputs after reset, sequencer toggles after done (logic_reset) | 0 | 0 | | | met, RTL in Icarus |
 | Routing violations, stock flow (flow_routing) | 0 | 0 | | | met, routed layout |
 | Worst setup / hold slack, slow and fast libraries, 5% derate (flow_setup_slack, flow_hold_slack) | at least 0 ns | 17.10 / 0.106 ns | | | met, routed layout |
-| Comparator kick memory (comparator_memory, the project's own) | at most 0.03 mV | 0.0008 mV | 0.00001 mV | 0.0012 mV | met on the schematic |
+| Comparator kick memory (comparator_memory, the project's own) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | met on the schematic |
 | Sign of every trim DAC bit (dac_polarity, the project's own) | at least 1 | 1 | 1 | 1 | met on the schematic |
 | Core conversion gain (core_conversion_gain, analog configuration) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | met, extracted core |
 
-The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.14 mV before calibration and at most 2.19 mV after it, and 11 seeds end further from zero than they started, against 14.6 expected from the comparator's own offset, which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The noise bench, like the mixer bench, simulates the extracted core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation. The stock flow's power report of the routed cal_sar gives 3.99 uA after done at the typical library, so the whole draws about 22.3 uA at tt. That is over the plan's 0.5 uA line for the logic, because the LO watchdog's eight flip-flops stay on the free clock (pending as clock_current).
+The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.06 mV before calibration and at most 1.26 mV after it (mean 0.40 mV), and 6 seeds end further from zero than they started, each by less than one step of the trim DAC, against 6.8 expected from the comparator's own offset (0.46, 0.45 and 0.57 mV sigma at tt, ss and ff over 20 seeds, `make blocks-mc`), which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The noise bench, like the mixer bench, simulates the extracted core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation. The stock flow's power report of the routed cal_sar gives 3.99 uA after done at the typical library, so the whole draws about 22.3 uA at tt. That is over the plan's 0.5 uA line for the logic, because the LO watchdog's eight flip-flops stay on the free clock (pending as clock_current).
 
-The extracted core changes the mixer's figures as below. The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same circuit (an earlier revision of the logic, whose behaviour is unchanged). The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
+The extracted core changes the mixer's figures as below, on the netlist before the comparator was resized and the undrawn blocks got their wire loads (the extracted column is that netlist's CI run). The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same circuit (an earlier revision of the logic, whose behaviour is unchanged). The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
 
 | Figure | Schematic tt / ss / ff | Extracted tt / ss / ff |
 |---|---|---|
