@@ -405,30 +405,50 @@ The worst of them, ff seed 13, moves the wrong way, from -0.72 mV to +2.21 mV. I
 Calibration with the resized comparator
 ---------------------------------------
 
-The CI run of the repaired netlist (``bash .ci/run`` on a clean clone, resized comparator, wire loads on every undrawn block, the PMOS mirror as bench current, extracted core) had completed every tt run and 17 of the 20 ss runs when these figures were read, with no run stopped, and its other ss and ff runs were still going. The extracted core draws every finger on its own, so the seeds compare with the earlier CI run's seeds, whose draws of the core are the same, and the comparator's draws are new.
+The CI run of the repaired netlist (``bash .ci/run`` on a clean clone with an empty HOME and the lock beside it: resized comparator, wire loads on every undrawn block, the PMOS mirror as bench current, extracted core) completed all 63 mixer runs, and both configurations gave SIGNOFF PASS. The extracted core draws every finger on its own, so the seeds compare with the earlier CI run's seeds, whose draws of the core are the same, while the comparator's draws are new.
 
-.. list-table:: offset at the output, magnitudes in mV, extracted core, tt, 20 seeds
+.. list-table:: offset at the output, magnitudes in mV, extracted core, 20 seeds a corner, first comparator (earlier CI run) against the resized one
    :header-rows: 1
 
-   * - Run
+   * - Corner, comparator
      - Before, mean / worst (seed)
      - After, mean / worst (seed)
-     - Ends further from zero
+     - Ends further from zero (seeds)
      - Expected from the comparator's offset
-   * - first comparator
+   * - tt, first
      - 1.53 / 3.60
      - 0.58 / 1.24 (12)
      - 3 of 20
      - 3.5
-   * - resized comparator
+   * - tt, resized
      - 1.54 / 3.56 (2)
      - 0.36 / 1.26 (12)
-     - 1 of 20 (seed 14)
+     - 1 of 20 (14)
      - 1.5
+   * - ss, first
+     - 2.23 / 5.14
+     - 0.47 / 1.61 (12)
+     - 1 of 20
+     - 1.5
+   * - ss, resized
+     - 2.24 / 5.06 (2)
+     - 0.40 / 0.96 (15)
+     - 0 of 20
+     - 0.6
+   * - ff, first
+     - 0.96 / 2.29
+     - 0.79 / 2.19 (13)
+     - 7 of 20
+     - 9.6
+   * - ff, resized
+     - 0.97 / 2.27 (2)
+     - 0.43 / 0.93 (13)
+     - 5 of 20 (4, 8, 11, 13, 14)
+     - 4.7
 
-At ss, on the 17 seeds completed, the resized comparator gives 2.18 mV mean and 5.06 mV worst (seed 2) before calibration and 0.42 mV mean and 0.96 mV worst (seed 15) after it, against 2.23 / 5.14 and 0.47 / 1.61 mV over the 20 seeds of the first comparator. None of the 17 ends further from zero (0.6 expected), and the three that start above 3.2 mV (seeds 2, 12 and 15 at 5.06, 3.52 and 3.70 mV) end at 0.26, 0.96 and 0.96 mV.
+The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner, at the reference core's common mode for the resized comparator) plus a uniform error of half an LSB exceeds the seed's offset before calibration. Over the 60 seeds the worst offset after calibration falls from 2.19 to 1.26 mV and the mean from 0.61 to 0.40 mV, and 6 seeds end further from zero against 11 before and 6.8 expected. The worst seed of the first comparator, ff seed 13, which went the wrong way from 0.72 to 2.21 mV, now goes from 0.755 to 0.926 mV. Of the six that end further from zero, ff seeds 8 and 11 end within 0.001 mV of where they started, and the others move by 0.17 to 0.39 mV, within one LSB (0.60 mV at tt, 0.44 mV at ff): the search steers onto a comparator threshold that lies a fraction of a sigma from zero. Every seed that starts above the residual budget of 3.2 mV (tt seed 2, ss seeds 2, 12, 15 and 19 at 3.56, 5.06, 3.52, 3.70 and 4.14 mV) ends at 0.96 mV or less.
 
-The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner) plus a uniform error of half an LSB exceeds the seed's offset before calibration. The only seed above the residual budget of 3.2 mV before calibration, seed 2 at 3.56 mV, ends at 0.36 mV. The mean after calibration falls from 0.58 to 0.36 mV with the comparator's offset, while the worst seed, seed 12, stays at 1.26 mV. Its IF waveform carries about 10 mV peak to peak of LO-rate ripple through the search, and the vote's tie band for such a ripple (about +-1.1 to +-1.4 mV) covers that residual. The nominal run gives 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB and 17.14 uA at ss, and 10.51 dB and 19.80 uA at ff. The gain at tt is 0.07 dB above the first CI attempt of this netlist, which had the ideal bench current (14.683 dB). The mirror's output current was not measured.
+The worst seed after calibration, tt seed 12 (2.40 to 1.26 mV), carries about 8 mV peak to peak of LO-rate ripple through the search (read from its ``mixer.dat``), and a tie band of the vote that widens with the ripple (about +-1.1 to +-1.4 mV for the 10 mV read on this seed before) covers that residual: its floor is the ripple, not the comparator. ss seed 15 converges from -3.7 mV through an overshoot of the first trial to +0.96 mV with 2.4 mV of ripple, 1.3 LSB at ss, the comparator's offset and the last step together. The nominal runs give 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB, 85.6 dB and 17.14 uA at ss, and 10.51 dB, 83.7 dB and 19.80 uA at ff: the gain moved by +0.06, +0.01 and +0.10 dB and the supply by +0.22, +0.13 and +0.31 uA against the first comparator's CI run, The supply bench, which keeps the ideal bench current, moved only in the LO buffer (0.092 to 0.118 uA at tt, its wire loads), so the rest of the supply's rise is likely the mirror's bench current; the mirror's output current was not measured.
 
 Layout of the Gilbert core
 --------------------------
@@ -1221,3 +1241,5 @@ Run time
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 
 The whole of ``.ci/run`` on a clean clone, with both configurations side by side and the three planted faults, took 2109 s of wall time on 8 cores, with another set of 63 mixer runs at the lowest priority beside it. The mixer runs of the models configuration took 2060 s of that, and the checks of the analog configuration (DRC, LVS, extraction, three core runs and two layout faults) report under a minute of their own time in all. The lock was not compared in that run, because the clean clone had no lock beside it. A second run on a later clean clone with the lock beside it and nothing else running took 2120 s, compared the lock, and gave the same figures in every row. With the model, logic and flow benches and all four planted faults, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2044 s on 8 cores with nothing else running, and gave SIGNOFF PASS for both configurations. The run on the final commit took 1988 s, with the same figures in every row. The mixer rows gave the same figures as before, so the 63 mixer runs still set the time, and the new benches fit in the gaps of their last wave.
+
+On the repaired netlist (resized comparator, wire loads on every undrawn block, PMOS mirror as the mixer's bench current), ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3163 s on 8 cores with nothing else running and gave SIGNOFF PASS for both configurations (gopmix: spec 17 of 17, faults 4 of 4, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its spec check took 3085 s, and its 63 mixer runs took 259 to 448 s each (median 367 s, read from the run folders' file times) with 8 side by side, against 2 min each in the budget. The project's CI record gives 4724 s for an earlier run of the same netlist, whose load beside it is not known here. Where each run's time goes has not been counted; it is in the pending list as mixer_time.
