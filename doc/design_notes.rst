@@ -1243,3 +1243,5 @@ One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/
 The whole of ``.ci/run`` on a clean clone, with both configurations side by side and the three planted faults, took 2109 s of wall time on 8 cores, with another set of 63 mixer runs at the lowest priority beside it. The mixer runs of the models configuration took 2060 s of that, and the checks of the analog configuration (DRC, LVS, extraction, three core runs and two layout faults) report under a minute of their own time in all. The lock was not compared in that run, because the clean clone had no lock beside it. A second run on a later clean clone with the lock beside it and nothing else running took 2120 s, compared the lock, and gave the same figures in every row. With the model, logic and flow benches and all four planted faults, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2044 s on 8 cores with nothing else running, and gave SIGNOFF PASS for both configurations. The run on the final commit took 1988 s, with the same figures in every row. The mixer rows gave the same figures as before, so the 63 mixer runs still set the time, and the new benches fit in the gaps of their last wave.
 
 On the repaired netlist (resized comparator, wire loads on every undrawn block, PMOS mirror as the mixer's bench current), ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3163 s on 8 cores with nothing else running and gave SIGNOFF PASS for both configurations (gopmix: spec 17 of 17, faults 4 of 4, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its spec check took 3085 s, and its 63 mixer runs took 259 to 448 s each (median 367 s, read from the run folders' file times) with 8 side by side, against 2 min each in the budget. The project's CI record gives 4724 s for an earlier run of the same netlist, whose load beside it is not known here. Where each run's time goes has not been counted; it is in the pending list as mixer_time.
+
+In a fresh clone of the same revision with an empty HOME, ``make sim`` (logic library, Verilog-A model, drawn core and the mixer at tt on one thread, with nothing else running) took 6 min 52 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make test`` passed its 75 tests.
