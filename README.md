@@ -42,7 +42,7 @@ All figures in this table come from one run of `bash .ci/run` on a clean clone o
 | Sign of every trim DAC bit (dac_polarity, the project's own) | at least 1 | 1 | 1 | 1 | met on the schematic |
 | Core conversion gain (core_conversion_gain, analog configuration) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | met, extracted core |
 
-The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.06 mV before calibration and at most 1.26 mV after it (mean 0.40 mV), and 6 seeds end further from zero than they started, each by less than one step of the trim DAC, against 6.8 expected from the comparator's own offset (0.46, 0.45 and 0.57 mV sigma at tt, ss and ff over 20 seeds, `make blocks-mc`), which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The noise bench, like the mixer bench, simulates the extracted core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation. The stock flow's power report of the routed cal_sar gives 3.99 uA after done at the typical library, so the whole draws about 22.3 uA at tt. That is over the plan's 0.5 uA line for the logic, because the LO watchdog's eight flip-flops stay on the free clock (pending as clock_current).
+The nominal figures come from the runs at each corner without mismatch, the seed figures from the 20 mismatch runs at each corner. Over the 60 seeds the offset is 0.22 to 5.06 mV before calibration and at most 1.26 mV after it (mean 0.40 mV), and 6 seeds end further from zero than they started, each by less than one step of the trim DAC, against 6.8 expected from the comparator's own offset (0.46, 0.45 and 0.57 mV sigma at tt, ss and ff over 20 seeds, `make blocks-mc`), which the calibration leaves in the residual by design. The supply figures at ss and ff are printed by the bench and only the typical one is a row of the specification. Input-referred noise is an estimate from .noise with the quad held in each LO state, because ngspice has no periodic noise analysis. The noise bench, like the mixer bench, simulates the extracted core. The supply figure does not include the calibration logic, which draws nothing in the co-simulation. The stock flow's power report of the routed cal_sar gives 3.99 uA after done at the typical library, so the whole draws about 22.5 uA at tt (18.55 + 3.99 uA). That is over the plan's 0.5 uA line for the logic, because the LO watchdog's eight flip-flops stay on the free clock (pending as clock_current).
 
 The extracted core changes the mixer's figures as below, on the netlist before the comparator was resized and the undrawn blocks got their wire loads (the extracted column is that netlist's CI run). The schematic figures come from `signoff sim signoff/gopmix.toml mixer --corner C --samples 20` with the gilbert_core layout key removed, on the same circuit (an earlier revision of the logic, whose behaviour is unchanged). The extraction splits each multi-finger device into its fingers, each with its own mismatch draw, so the seeds draw differently and the seed figures compare as spreads, not seed by seed.
 
