@@ -174,7 +174,7 @@ Comparator wire loads
    kick_if_mv, mean / worst                       0.0047 / 0.0075          0.0009 / 0.0014         0.0071 / 0.0076
    =============================================  =======================  ======================  ======================
 
-   The offset that the calibration sees from the comparator is 0.46, 0.45 and 0.57 mV sigma at tt, ss and ff, inside the 0.6 mV budget at every corner, and the move to the core's common mode (2 to 14 mV from the supply-set one at the sign-off corners, 7 to 8 mV sigma over seeds from the reference core's own draws) took 0.014 mV off the ff sigma. The kick memory's worst seed, 0.0030 mV at tt, is a tenth of comparator_memory's 0.03 mV; the kick bench over seeds now ran at all three corners, and the ff figures agree with the earlier 19-seed run at ff (0.0020 mV worst).
+   The offset that the calibration sees from the comparator is 0.46, 0.45 and 0.57 mV sigma at tt, ss and ff, inside the 0.6 mV budget at every corner, and the move to the core's common mode (2 to 14 mV from the supply-set one at the sign-off corners, 4.7, 8.0 and 2.7 mV sigma over seeds at tt, ss and ff from the reference core's own draws) took 0.014 mV off the ff sigma. The kick memory's worst seed, 0.0030 mV at tt, is a tenth of comparator_memory's 0.03 mV; the kick bench over seeds now ran at all three corners, and the ff figures agree with the earlier 19-seed run at ff (0.0020 mV worst).
 
    The group bench on the resized cell at ff, seeds 1 to 8 (``make comparator-groups GROUP_CORNERS=ff SEEDS=8``), against the same seeds before, sigma in mV: all on 0.562 (1.026), input pair 0.437 (0.757), PMOS loads 0.210 (0.247), StrongARM inputs 0.274 (0.519), rest of the latch 0.322 (0.537), rest 0.028 (0.086); the groups add up to the all-on offset within 0.004 mV in every seed.
 
@@ -448,7 +448,7 @@ The CI run of the repaired netlist (``bash .ci/run`` on a clean clone with an em
 
 The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner, at the reference core's common mode for the resized comparator) plus a uniform error of half an LSB exceeds the seed's offset before calibration. Over the 60 seeds the worst offset after calibration falls from 2.19 to 1.26 mV and the mean from 0.61 to 0.40 mV, and 6 seeds end further from zero against 11 before and 6.8 expected. The worst seed of the first comparator, ff seed 13, which went the wrong way from 0.72 to 2.21 mV, now goes from 0.755 to 0.926 mV. Of the six that end further from zero, ff seeds 8 and 11 end within 0.001 mV of where they started, and the others move by 0.17 to 0.39 mV, within one LSB (0.60 mV at tt, 0.44 mV at ff): the search steers onto a comparator threshold that lies a fraction of a sigma from zero. Every seed that starts above the residual budget of 3.2 mV (tt seed 2, ss seeds 2, 12, 15 and 19 at 3.56, 5.06, 3.52, 3.70 and 4.14 mV) ends at 0.96 mV or less.
 
-The worst seed after calibration, tt seed 12 (2.40 to 1.26 mV), carries about 8 mV peak to peak of LO-rate ripple through the search (read from its ``mixer.dat``), and a tie band of the vote that widens with the ripple (about +-1.1 to +-1.4 mV for the 10 mV read on this seed before) covers that residual: its floor is the ripple, not the comparator. ss seed 15 converges from -3.7 mV through an overshoot of the first trial to +0.96 mV with 2.4 mV of ripple, 1.3 LSB at ss, the comparator's offset and the last step together. The nominal runs give 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB, 85.6 dB and 17.14 uA at ss, and 10.51 dB, 83.7 dB and 19.80 uA at ff: the gain moved by +0.06, +0.01 and +0.10 dB and the supply by +0.22, +0.13 and +0.31 uA against the first comparator's CI run, The supply bench, which keeps the ideal bench current, moved only in the LO buffer (0.092 to 0.118 uA at tt, its wire loads), so the rest of the supply's rise is likely the mirror's bench current; the mirror's output current was not measured.
+The worst seed after calibration, tt seed 12 (2.40 to 1.26 mV), carries about 8 mV peak to peak of LO-rate ripple through the search (read from its ``mixer.dat``), and a tie band of the vote that widens with the ripple (about +-1.1 to +-1.4 mV for the 10 mV read on this seed before) covers that residual: its floor is the ripple, not the comparator. ss seed 15 converges from -3.7 mV through an overshoot of the first trial to +0.96 mV with 2.4 mV of ripple, 1.3 LSB at ss, which is consistent with the comparator's offset and the last step together; the seed's comparator offset was not measured on its own. The nominal runs give 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB, 85.6 dB and 17.14 uA at ss, and 10.51 dB, 83.7 dB and 19.80 uA at ff: the gain moved by +0.06, +0.01 and +0.10 dB and the supply by +0.22, +0.13 and +0.31 uA against the first comparator's CI run, The supply bench, which keeps the ideal bench current, moved only in the LO buffer (0.092 to 0.118 uA at tt, its wire loads), so the rest of the supply's rise is likely the mirror's bench current; the mirror's output current was not measured.
 
 Layout of the Gilbert core
 --------------------------
