@@ -448,6 +448,8 @@ The CI run of the repaired netlist (``bash .ci/run`` on a clean clone with an em
 
 The expected count is the sum over the seeds of the chance that the comparator's offset (the mean and sigma of its 20 seeds at that corner, at the reference core's common mode for the resized comparator) plus a uniform error of half an LSB exceeds the seed's offset before calibration. Over the 60 seeds the worst offset after calibration falls from 2.19 to 1.26 mV and the mean from 0.61 to 0.40 mV, and 6 seeds end further from zero against 11 before and 6.8 expected. The worst seed of the first comparator, ff seed 13, which went the wrong way from 0.72 to 2.21 mV, now goes from 0.755 to 0.926 mV. Of the six that end further from zero, ff seeds 8 and 11 end within 0.001 mV of where they started, and the others move by 0.17 to 0.39 mV, within one LSB (0.60 mV at tt, 0.44 mV at ff): the search steers onto a comparator threshold that lies a fraction of a sigma from zero. Every seed that starts above the residual budget of 3.2 mV (tt seed 2, ss seeds 2, 12, 15 and 19 at 3.56, 5.06, 3.52, 3.70 and 4.14 mV) ends at 0.96 mV or less.
 
+The seeds that end further from zero at ff all end their search on a tie. In a second clean-clone CI run of the same netlist, whose 60 seed figures are identical to the first to the last digit, 14 of the 20 ff seeds and 4 of the 20 ss seeds ended early on exactly 8 votes of 16, and no tt seed did. Done rose 29.88 us after en at ff seeds 2, 10, 13, 15 and 19, 35.88 us at ff seeds 4, 6, 7, 12, 14, 17 and 20, and 11.88 us at ff seeds 8 and 18, which tied on their first bit and kept code 100000 (seed 8: 0.562 to 0.563 mV). ifp − ifn of ff seeds 4, 13 and 14 (read from their ``mixer.dat``) carries 2.5 to 4.5 mV peak to peak of LO-rate ripple, against a step of 0.44 mV at ff. The seeds settle at +0.95, +0.64 and −0.57 mV on average over the 5 us before the carrier. On a tie the search keeps the trial code, which sits on the comparator's threshold within the vote's tie band, so these residuals are the comparator's offset and the tie band, as the expected count says. That count holds: 5 of 20 at ff against 4.7 expected. Ties are therefore the rule at ff, not the exception, and the calibration ends sooner there. The calibration's timing and its end on a tie are the subject of the next revision of the search.
+
 The worst seed after calibration, tt seed 12 (2.40 to 1.26 mV), carries about 8 mV peak to peak of LO-rate ripple through the search (read from its ``mixer.dat``), and a tie band of the vote that widens with the ripple (about +-1.1 to +-1.4 mV for the 10 mV read on this seed before) covers that residual: its floor is the ripple, not the comparator. ss seed 15 converges from -3.7 mV through an overshoot of the first trial to +0.96 mV with 2.4 mV of ripple, 1.3 LSB at ss, which is consistent with the comparator's offset and the last step together; the seed's comparator offset was not measured on its own. The nominal runs give 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB, 85.6 dB and 17.14 uA at ss, and 10.51 dB, 83.7 dB and 19.80 uA at ff: the gain moved by +0.06, +0.01 and +0.10 dB and the supply by +0.22, +0.13 and +0.31 uA against the first comparator's CI run, The supply bench, which keeps the ideal bench current, moved only in the LO buffer (0.092 to 0.118 uA at tt, its wire loads), so the rest of the supply's rise is likely the mirror's bench current; the mirror's output current was not measured.
 
 Layout of the Gilbert core
@@ -1245,3 +1247,5 @@ The whole of ``.ci/run`` on a clean clone, with both configurations side by side
 On the repaired netlist (resized comparator, wire loads on every undrawn block, PMOS mirror as the mixer's bench current), ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3163 s on 8 cores with nothing else running and gave SIGNOFF PASS for both configurations (gopmix: spec 17 of 17, faults 4 of 4, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its spec check took 3085 s, and its 63 mixer runs took 259 to 448 s each (median 367 s, read from the run folders' file times) with 8 side by side, against 2 min each in the budget. The project's CI record gives 4724 s for an earlier run of the same netlist, whose load beside it is not known here. Where each run's time goes has not been counted; it is in the pending list as mixer_time.
 
 In a fresh clone of the same revision with an empty HOME, ``make sim`` (logic library, Verilog-A model, drawn core and the mixer at tt on one thread, with nothing else running) took 6 min 52 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make test`` passed its 75 tests.
+
+A second ``bash .ci/run`` on a clean clone of the revision whose later commits change only documents, results and pending text took 3326 s on 8 cores with nothing else running. It gave SIGNOFF PASS for both configurations and did not compare the lock, because that clone had no lock beside it; ``signoff lock`` in the working copy gives LOCK PASS. ``make results`` from it reproduced ``doc/results/signoff.csv`` byte for byte.
