@@ -121,11 +121,15 @@ datasheet: $(VENV)/installed
 flow:
 	python3 flow/flow.py
 
-# calibration over the whole trim range in 0.1 mV steps, against the model, never run by CI
-model-calibration: $(VENV)/installed
-	mkdir -p build/model-calibration
-	SIGNOFF_DIR=$(abspath build/model-calibration) $(PYTHON) benches/logic.py --sweep-only --step-mv 0.1 \
-	  --record build/model-calibration/residual.dat --plot doc/figures/calibration_residual.png
+# calibration over the whole trim range in 0.1 mV steps, against the model that the logic bench
+# fits at tt, never run by CI
+CALIBRATION_RUN := build/model-calibration
+
+model-calibration: cosim layout $(OSDI) $(VENV)/installed
+	$(WITH_VENV) signoff sim $(CONFIG) logic --corner tt --out $(CALIBRATION_RUN)/bench
+	SIGNOFF_DIR=$(abspath $(CALIBRATION_RUN)/sweep) $(PYTHON) benches/logic.py \
+	  --sweep-only $(CALIBRATION_RUN)/bench/spec/logic/tt/model.json --step-mv 0.1 --parts 4 \
+	  --record $(CALIBRATION_RUN)/residual.dat --plot doc/figures/calibration_residual.png
 
 
 clean:

@@ -1,33 +1,45 @@
-"""cal_sar in Icarus under d_cosim against the Verilog-A mixer and comparator at tt, and its reset test."""
+"""cal_sar in Icarus under d_cosim against the Verilog-A mixer fitted at tt from its own block runs, and its reset test."""
 
 import argparse
 import bisect
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
+import numpy
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-VDD = 1.2
+from benches import model as model_bench  # noqa: E402
+from measure import model_fit, ngspice  # noqa: E402
+from measure.spectrum import MeasurementError, read_wrdata  # noqa: E402
 
-# model parameters at tt
-R_LOAD = 48.1e3  # load_ac bench, tt, schematic
-C_IF = 3.35e-12  # gilbert_load, across the outputs
-C_NEXT = 2e-12  # next stage, each output
-I_LSB = 6.2643e-9  # trim_dac bench, tt, schematic: bit 0 step
-DAC_SIGN = 1  # trim_dac bench, tt, schematic: dac_min_sign
-# The ripple of the worst tt seed (mixer bench, seed 7, extracted core, 7 to
-# 10 us before the trim) is 10.17 mV peak to peak. The model commutates
-# i_ripple into a square wave through the IF pole, so the ripple is linear in
-# it: 0.2 uA gave 10.276 mV in the ripple case, and this value is that run
-# scaled to 10.17 mV. The ripple case checks it within RIPPLE_TOLERANCE.
-I_RIPPLE = 0.19794e-6
-RIPPLE_TARGET_MV = 10.17
-RIPPLE_TOLERANCE = 0.01
+DECK = ROOT / "benches" / "logic.sp"
+
+# The transistors' lo-rate ripple comes from one mismatch seed of the model
+# bench's comparison deck (bias, core, load and lo buffer, carrier muted), the
+# largest of seeds 1 to 20 at tt. The model's i_ripple is fitted to its window.
+RIPPLE_SEED = 7
+RIPPLE_WINDOW = (10e-6, 20e-6)
+UNIT_RIPPLE = 1e-6
+
+# ripple of the cases, in units of the seed's
+CASE_LEVELS = (0, 0.5, 1, 1.5)
+
+# The margin search raises the ripple over coarse levels, then halves the
+# ratio between the last level that holds and the first that fails. A level
+# fails when a search inside the trim range ends further from zero than the
+# vote's dead band in the offset budget at tt.
+MARGIN_LEVELS = (2, 4, 8, 16, 32)
+MARGIN_HALVINGS = 3
+VOTE_BAND = 1.4e-3
 
 LO_PERIOD = 1e-6
 CLOCK_PERIOD = 0.1875e-6
@@ -41,11 +53,12 @@ FIRST_WINDOW = 48
 # done falls once the lo has stopped for 4 us, within the watchdog's count and synchroniser
 LO_LOST_S = 4e-6
 
-# calibrations of a sweep run: en rises every SLOT, a whole number of clock
-# periods and LO periods, so every search sees the mixer bench's phases
+# en rises every SLOT, a whole number of clock and lo periods, so every
+# search of a sweep sees the mixer bench's phases
 SLOT = 45e-6
 EN_HIGH = 44e-6
 FIRST_EN = 4e-6
+NEVER = 1.0
 
 # the late lo starts 10 us after en, with an offset that no trial code ties
 LATE_LO_S = 10e-6
@@ -54,71 +67,14 @@ LATE_OFFSET = 6e-3
 # a sampled residual this close to zero can be read either way
 DECISION_MARGIN = 0.02e-3
 
-DIGITAL = ["clk_d", "en_d", "lo_d", "decision_d", "t5_d", "t4_d", "t3_d", "t2_d", "t1_d", "t0_d",
-           "strobe_d", "busy_d", "done_d"]
-
-DECK = """logic bench: cal_sar in Icarus against the Verilog-A mixer, {name}
-
-vdd vdd 0 {vdd}
-
-* carrier muted
-vrf rf 0 0.65
-
-* lo of the mixer bench, gated for the lo cases, and its complement
-vlo lo_pulse 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-vlo_gate lo_gate 0 pwl({lo_gate})
-blop lop_source 0 v = v(lo_pulse) * v(lo_gate)
-blon lon_source 0 v = {vdd} - v(lop_source)
-rlop lop_source lop 1k
-rlon lon_source lon 1k
-
-* clock of the mixer bench, edges 1/32 lo period after the lo edges
-vclk clk_source 0 pulse(0 {vdd} 31.25n 2n 2n 91.75n 187.5n)
-rclk clk_source clk 1k
-ven en_source 0 pwl({en})
-ren en_source en 1k
-
-nmixer vdd 0 rf rf lop lon t0 t1 t2 t3 t4 t5 ifp ifn mixer_tt
-.model mixer_tt gopmix_mixer r_load={r_load} c_if={c_if} i_lsb={i_lsb} dac_sign={dac_sign} i_ripple={i_ripple}
-cnextp ifp 0 {c_next}
-cnextn ifn 0 {c_next}
-
-* offset in series with the comparator's input, seen by it as its own
-voffset ifp comparator_inp pwl({offset})
-ncomparator vdd 0 comparator_inp ifn decision comparator_tt
-.model comparator_tt gopmix_comparator
-
-abridge_in [clk en lop decision] [clk_d en_d lo_d decision_d] logic_in
-.model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=100p fall_delay=100p)
-alogic [clk_d en_d lo_d decision_d] [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d] cal_sar_icarus
-.model cal_sar_icarus d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=100p)
-abridge_out [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d]
-+ [t5 t4 t3 t2 t1 t0 strobe busy done] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=1n t_fall=1n)
-
-.control
-set num_threads=1
-{save}
-tran {step} {stop} 0 {step}
-let stopped_at = time[length(time) - 1]
-echo "stopped_at $&stopped_at"
-eprvcd {digital} > {name}.vcd
-{post}
-.endc
-.end
-"""
-
-RIPPLE_POST = """linearize v(ifp) v(ifn)
-let difference = v(ifp) - v(ifn)
-set wr_singlescale
-wrdata {name}.dat difference"""
-
-
-def pwl(points):
-    points = list(points)
-    if len(points) == 1:
-        points.append((1.0, points[0][1]))
-    return " ".join(f"{time:.12g} {value:.12g}" for time, value in points)
+# An Icarus image that did not load leaves the run without logic. When ngspice
+# rejects a step after Icarus has advanced, the shim reports a time reversal and
+# applies the inputs at its own later time; those are counted and bounded here.
+FAILURE = re.compile(r"^error(?!: measure)(?!: time reversal \(\S+\) in icarus shim vpi!)|timestep too small"
+                     r"|singular matrix|no convergence|co-simulator|unable to open", re.I | re.M)
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!", re.M)
+# a reversal shorter than the bridges' own 100 ps delay keeps the order of inputs and clock
+REVERSAL_LIMIT_S = 100e-12
 
 
 def logic_sources():
@@ -153,61 +109,6 @@ def reset_test(run_dir):
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (run_dir / "cal_sar_reset.log").write_text(result.stdout + result.stderr)
     return result.returncode, result.stdout
-
-
-class Run:
-    """One ngspice run of the bench."""
-
-    def __init__(self, name, stop, en, offset, lo_gate=((0, 1),), step=50e-9, ripple=False):
-        self.name = name
-        self.stop = stop
-        self.en = en
-        self.offset = offset
-        self.lo_gate = lo_gate
-        self.step = step
-        self.ripple = ripple
-
-    def deck(self, vvp):
-        save = "save v(ifp) v(ifn)" if self.ripple else "save v(done)"
-        return DECK.format(
-            name=self.name, vdd=VDD, half=VDD / 2, lo_gate=pwl(self.lo_gate), en=pwl(self.en),
-            offset=pwl(self.offset), r_load=R_LOAD, c_if=C_IF, c_next=C_NEXT, i_lsb=I_LSB, dac_sign=DAC_SIGN,
-            i_ripple=I_RIPPLE, vvp=vvp, save=save, step=f"{self.step:.6g}", stop=f"{self.stop:.9g}",
-            digital=" ".join(DIGITAL), post=RIPPLE_POST.format(name=self.name) if self.ripple else "")
-
-    def simulate(self, run_dir, vvp):
-        deck = run_dir / f"{self.name}.sp"
-        # ngspice lowers the case of a model's strings, so the image is named from the run folder
-        deck.write_text(self.deck(pathlib.Path(vvp).name))
-        with open(run_dir / f"{self.name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-        return result.returncode
-
-
-def edges_en(rises, high):
-    """PWL points of en, 2 ns edges."""
-    points = [(0, 0)]
-    for rise in rises:
-        points += [(rise, 0), (rise + 2e-9, VDD), (rise + high, VDD), (rise + high + 2e-9, 0)]
-    return points
-
-
-def steps_offset(values, rises):
-    """PWL points of the offset, each value set while en is low before its search."""
-    points = [(0, values[0])]
-    for value, rise in zip(values[1:], rises[1:]):
-        change = rise - 0.5e-6
-        points += [(change, points[-1][1]), (change + 10e-9, value)]
-    return points
-
-
-def sweep_run(name, values):
-    rises = [FIRST_EN + index * SLOT for index in range(len(values))]
-    stop = rises[-1] + EN_HIGH + 0.5e-6
-    run = Run(name, stop, edges_en(rises, EN_HIGH), steps_offset(values, rises))
-    run.rises = rises
-    run.values = values
-    return run
 
 
 def read_vcd(path):
@@ -359,75 +260,278 @@ def check_search(checks, trace, label, start, stop, model, offset, first_window=
     return final, (done, clocks, len(bursts) < 6)
 
 
-def model_from_ripple(checks, run_dir, trace):
-    """Sampled ripple at code 100000 and its figures, from the ripple run."""
-    rows = []
-    with open(run_dir / "ripple.dat") as stream:
-        for line in stream:
-            fields = line.split()
-            try:
-                rows.append((float(fields[0]), float(fields[1])))
-            except (ValueError, IndexError):
-                continue
-    window = [(time, value) for time, value in rows if 7e-6 <= time < 10e-6]
-    values = [value for _, value in window]
-    ripple_pp = max(values) - min(values)
-    lo_cos = 2 * sum(value * math.cos(2 * math.pi * time / LO_PERIOD) for time, value in window) / len(window)
-    lo_sin = 2 * sum(value * math.sin(2 * math.pi * time / LO_PERIOD) for time, value in window) / len(window)
+class Case:
+    """One ngspice run of the bench, in a folder of its own."""
 
-    # cal_sar reads the comparator on the falling clock, 100 ps after the clock crosses
-    samples = []
-    for fall in trace.clock_falls:
-        if 7e-6 <= fall < 10e-6:
-            at = fall - 100e-12
-            for (time_a, value_a), (time_b, value_b) in zip(rows, rows[1:]):
-                if time_a <= at <= time_b:
-                    samples.append(value_a + (value_b - value_a) * (at - time_a) / (time_b - time_a))
-                    break
-    checks.check(len(samples) == STROBES, f"ripple: {len(samples)} samples in three lo periods, not {STROBES}")
-    mean = sum(samples) / len(samples)
-    model = Model(mean, [value - mean for value in samples], 2 * R_LOAD * I_LSB * DAC_SIGN)
-    checks.check(abs(ripple_pp * 1e3 / RIPPLE_TARGET_MV - 1) <= RIPPLE_TOLERANCE,
-                 f"ripple: {ripple_pp * 1e3:.3f} mV peak to peak, not {RIPPLE_TARGET_MV} mV")
-    return model, ripple_pp, math.hypot(lo_cos, lo_sin)
+    def __init__(self, name, level, stop, searches=(), step=50e-9, **stimulus):
+        self.name = name
+        self.level = level
+        self.stop = stop
+        self.searches = list(searches)
+        self.step = step
+        self.stimulus = dict(first_en=NEVER, en_high=EN_HIGH, slot=2 * NEVER, offset_first=0.0,
+                             offset_step=0.0, lo_start=0.75e-6, lo_stop=NEVER, lo_resume=2 * NEVER)
+        self.stimulus.update(stimulus)
+
+    def simulate(self, run_dir, fitted):
+        folder = run_dir / self.name
+        folder.mkdir(exist_ok=True)
+        values = {key: fitted.parameters[key] for key in model_fit.MODEL_PARAMETERS}
+        values.update(self.stimulus, vdd=fitted.vdd, i_ripple=fitted.i_ripple * self.level, i_offset=0.0,
+                      next_stage=model_bench.NEXT_STAGE_F, step=self.step, stop=self.stop)
+        deck = ngspice.deck_copy(DECK, folder, values)
+        try:
+            log = ngspice.run(deck, ngspice.environment(userinit=run_dir), FAILURE, outputs=("logic.vcd", "if.dat"))
+        except ngspice.SimulationError as error:
+            return None, f"{self.name}: {error}"
+        match = re.search(r"^stopped_at = (\S+)", log, re.M)
+        end = float(match.group(1)) if match else 0.0
+        if end < self.stop * 0.999:
+            return None, f"{self.name}: stopped at {end * 1e6:.2f} us"
+        changes, _ = read_vcd(folder / "logic.vcd")
+        trace = Trace(changes, end)
+        trace.reversals = [float(later) - float(earlier) for later, earlier in REVERSAL.findall(log)]
+        return trace, None
 
 
-def sweep_values(model_lsb, step, extra):
-    """Offsets across the trim range and a little beyond, then the deliberate ties."""
-    mean = -R_LOAD * I_LSB * DAC_SIGN
-    low = mean + (MID_CODE - (CODES - 1)) * model_lsb - 0.5e-3
-    high = mean + MID_CODE * model_lsb + 0.5e-3
+def single(name, level, stop, offset, **stimulus):
+    """A case with one search, en rising at FIRST_EN and staying high."""
+    return Case(name, level, stop, [(FIRST_EN, offset)], first_en=FIRST_EN, en_high=200e-6,
+                offset_first=offset, **stimulus)
+
+
+def chained(name, level, first, step, count):
+    """A case that chains count searches, the offset rising by step before each."""
+    rises = [FIRST_EN + index * SLOT for index in range(count)]
+    searches = [(rise, first + index * step) for index, rise in enumerate(rises)]
+    return Case(name, level, rises[-1] + EN_HIGH + 0.5e-6, searches, first_en=FIRST_EN, slot=SLOT,
+                offset_first=first, offset_step=step)
+
+
+def ripple_case(level):
+    return Case(f"ripple_x{level:g}", level, 10.5e-6, step=5e-9)
+
+
+def sweep_cases(level, fitted, step, parts, ties):
+    """Offsets across the trim range and half a mV beyond, split over parts runs, and the deliberate ties."""
+    lsb = fitted.lsb
+    mean = -lsb / 2
+    ends = (mean + (MID_CODE - (CODES - 1)) * lsb, mean + MID_CODE * lsb)
+    low, high = min(ends) - 0.5e-3, max(ends) + 0.5e-3
     count = int(math.floor((high - low) / step)) + 1
-    values = [low + index * step for index in range(count)]
-    if extra:
-        # a tie on the first, second and third trial codes
-        values += [mean, mean - 16 * model_lsb, mean + 16 * model_lsb, mean + 8 * model_lsb]
-    return values
+    cases = [chained(f"sweep_x{level:g}_{part}", level, low + part * step, parts * step,
+                     len(range(part, count, parts))) for part in range(parts)]
+    if ties:
+        # ties on the first, second and third trial codes
+        cases.append(chained(f"ties_x{level:g}", level, mean - 16 * lsb, 8 * lsb, 5))
+    return cases
 
 
-def run_all(runs, run_dir, vvp, jobs):
+class Fitted:
+    """The model fitted from the block runs and the seed's ripple."""
+
+    def __init__(self, parameters, i_ripple, vdd):
+        self.parameters = parameters
+        self.i_ripple = i_ripple
+        self.vdd = vdd
+        self.lsb = 2 * parameters["r_load"] * parameters["i_lsb"] * parameters["dac_sign"]
+
+    def save(self, path):
+        path.write_text(json.dumps({"parameters": self.parameters, "i_ripple": self.i_ripple, "vdd": self.vdd,
+                                    "seed": RIPPLE_SEED}, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(pathlib.Path(path).read_text())
+        return cls(data["parameters"], data["i_ripple"], data["vdd"])
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections and the given seed."""
+    lines, sections = [], 0
+    for line in text.splitlines():
+        if re.match(r"\.lib\s+\S+\s+(mos|res|cap|hbt)_\w+$", line, re.I) and not line.endswith("_mismatch"):
+            line += "_mismatch"
+            sections += 1
+        lines.append(line)
+    text, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", "\n".join(lines) + "\n")
+    if sections != 5 or seeds != 1:
+        raise MeasurementError(f"the header has {sections} corner sections with a mismatch variant and {seeds} seeds, "
+                               "not 5 and 1")
+    return text
+
+
+def fit_ripple(run_dir, header, netlist, parameters, settings):
+    """i_ripple of the model from the seed's transistor run: the least-squares scale of the model's unit ripple."""
+    folder = run_dir / f"seed_{RIPPLE_SEED}"
+    folder.mkdir(exist_ok=True)
+    (folder / "header.spice").write_text(mismatch_header(pathlib.Path(header).read_text(), RIPPLE_SEED))
+    shutil.copyfile(netlist, folder / "cells.spice")
+    values = model_bench.mixer_values(parameters, 0.0, i_ripple=UNIT_RIPPLE, i_offset=0.0)
+    time, transistors, model = model_bench.run_mixer(folder, settings, values)
+    grid = numpy.arange(*RIPPLE_WINDOW, 1e-9)
+    transistors = numpy.interp(grid, time, transistors)
+    model = numpy.interp(grid, time, model)
+    transistors -= transistors.mean()
+    model -= model.mean()
+    scale = float(numpy.dot(transistors, model) / numpy.dot(model, model))
+    error = float(numpy.sqrt(numpy.mean((transistors - scale * model) ** 2) / numpy.mean(transistors ** 2)))
+    return scale * UNIT_RIPPLE, float(numpy.ptp(transistors)), error
+
+
+def fit(run_dir, checks, figures):
+    """The model from this bench's block runs at tt and the seed's ripple, or None with the failure counted."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settings = ngspice.signoff_environment(run_dir)
+    blocks = model_bench.prepare(run_dir / "blocks", header, netlist)
+    try:
+        parameters = model_bench.fit_blocks(blocks, settings, vdd)
+    except MeasurementError as error:
+        checks.failed.append(f"model fit from the block runs: {error}")
+        return None
+    i_ripple, ripple_pp, error = fit_ripple(run_dir, header, netlist, parameters, settings)
+    figures.update(fit_r_load_kohm=parameters["r_load"] * 1e-3, fit_c_if_pf=parameters["c_if"] * 1e12,
+                   fit_i_lsb_na=parameters["i_lsb"] * 1e9, fit_dac_sign=parameters["dac_sign"],
+                   ripple_seed=RIPPLE_SEED, seed_ripple_pp_mv=ripple_pp * 1e3, fit_i_ripple_ua=i_ripple * 1e6,
+                   ripple_fit_error=error)
+    return Fitted(parameters, i_ripple, vdd)
+
+
+def sampled_model(checks, run_dir, case, trace, lsb):
+    """The ripple at code 100000 as cal_sar samples it, from a ripple case: its peak to peak and its vote model."""
+    data = read_wrdata(run_dir / case.name / "if.dat", ["difference"])
+    time, difference = data["time"], data["difference"]
+    inside = (time >= 7e-6) & (time < 10e-6)
+    # cal_sar reads the comparator on the falling clock, 100 ps after the clock crosses
+    falls = numpy.array([fall - 100e-12 for fall in trace.clock_falls if 7e-6 <= fall < 10e-6])
+    if not checks.check(len(falls) == STROBES, f"{case.name}: {len(falls)} samples in three lo periods, not {STROBES}"):
+        return None, 0.0
+    samples = numpy.interp(falls, time, difference)
+    mean = float(samples.mean())
+    return Model(mean, [float(value - mean) for value in samples], lsb), float(numpy.ptp(difference[inside]))
+
+
+def run_cases(cases, run_dir, fitted, jobs, checks, reversals):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run.name: pool.submit(run.simulate, run_dir, str(vvp)) for run in runs}
-        return {name: future.result() for name, future in futures.items()}
+        futures = {case.name: pool.submit(case.simulate, run_dir, fitted) for case in cases}
+        results = {name: future.result() for name, future in futures.items()}
+    traces = {}
+    for name, (trace, failure) in results.items():
+        checks.check(trace is not None, failure)
+        traces[name] = trace
+        if trace is not None:
+            reversals.extend(trace.reversals)
+            worst = max(trace.reversals, default=0.0)
+            checks.check(worst <= REVERSAL_LIMIT_S, f"{name}: the Icarus shim saw time go back {worst * 1e12:.3g} ps")
+    return traces
 
 
-def load(checks, run_dir, run, code):
-    path = run_dir / f"{run.name}.vcd"
-    if not checks.check(code == 0 and path.exists(), f"{run.name}: ngspice failed (see {run.name}.log)"):
-        return None
-    log = (run_dir / f"{run.name}.log").read_text()
-    if not checks.check("co-simulator" not in log and "Unable to open" not in log,
-                        f"{run.name}: Icarus image not loaded (see {run.name}.log)"):
-        return None
-    match = re.search(r"^stopped_at (\S+)", log, re.M)
-    end = float(match.group(1)) if match else 0.0
-    if not checks.check(end >= run.stop * 0.999, f"{run.name}: stopped at {end * 1e6:.2f} us"):
-        return None
-    changes, _ = read_vcd(path)
-    return Trace(changes, end)
+class Level:
+    """The searches of one ripple level, judged against the vote's model at that level."""
+
+    def __init__(self, level):
+        self.level = level
+        self.records = []
+        self.model = None
+        self.ripple_pp = 0.0
+        self.worst_clocks = 0
+        self.judged = True
 
 
-def plot(path, records, model):
+def judge_level(checks, level, cases, traces, run_dir, fitted):
+    ripple = next(case for case in cases if case.name.startswith("ripple_"))
+    judged = Level(level)
+    if traces[ripple.name] is None:
+        judged.judged = False
+        return judged
+    judged.model, judged.ripple_pp = sampled_model(checks, run_dir, ripple, traces[ripple.name], fitted.lsb)
+    if judged.model is None:
+        judged.judged = False
+        return judged
+    model = judged.model
+    for case in cases:
+        if not case.searches:
+            continue
+        trace = traces[case.name]
+        if trace is None:
+            checks.failed.append(f"{case.name}: {len(case.searches)} searches not judged")
+            judged.judged = False
+            continue
+        for rise, offset in case.searches:
+            label = f"x{level:g}, offset {offset * 1e3:+.3f} mV"
+            final, timing = check_search(checks, trace, label, rise, rise + EN_HIGH, model, offset, FIRST_WINDOW)
+            if timing is None:
+                continue
+            done, clocks, tied = timing
+            judged.worst_clocks = max(judged.worst_clocks, clocks)
+            checks.check(clocks <= SEARCH_CLOCKS, f"{label}: done after {clocks} clocks")
+            in_range = model.residual(CODES - 1, offset) * math.copysign(1, model.lsb) <= 0 \
+                <= model.residual(0, offset) * math.copysign(1, model.lsb)
+            judged.records.append((offset, model.residual(MID_CODE, offset), model.residual(final, offset), final,
+                                   tied, in_range))
+    inside = [record for record in judged.records if record[5]]
+    checks.check(len(inside) > 0, f"x{level:g}: no search inside the trim range")
+    # a tie ends within the tie band, every other search within one lsb on the kept side
+    bound = max(model.tie_band, abs(model.lsb)) + DECISION_MARGIN
+    for record in inside:
+        checks.check(abs(record[2]) <= bound, f"x{level:g}, offset {record[0] * 1e3:+.3f} mV: residual "
+                     f"{abs(record[2]) * 1e3:.3f} mV, over the tie band or one lsb ({bound * 1e3:.3f} mV)")
+    return judged
+
+
+def worst_residual(judged):
+    inside = [abs(record[2]) for record in judged.records if record[5]]
+    return max(inside) if inside else math.inf
+
+
+def margin_search(run_dir, fitted, step, parts, jobs, checks, reversals):
+    """The ripple, in units of the seed's, at which a search first ends outside the vote's band; with its notes."""
+    notes = []
+    band = max(VOTE_BAND, abs(fitted.lsb))
+
+    def holds(level):
+        # searches that differ from the vote's replay at these levels are noted, not counted
+        scratch = Checks()
+        cases = [ripple_case(level)] + sweep_cases(level, fitted, step, parts, ties=False)
+        traces = run_cases(cases, run_dir, fitted, jobs, scratch, reversals)
+        checks.failed.extend(f"ripple margin: {message}" for message in scratch.failed)
+        scratch.failed.clear()
+        judged = judge_level(scratch, level, cases, traces, run_dir, fitted)
+        if not judged.judged:
+            checks.failed.extend(f"ripple margin: {message}" for message in scratch.failed)
+            return None
+        worst = worst_residual(judged)
+        notes.append(f"ripple margin: x{level:g}, tie band {judged.model.tie_band * 1e3:.3f} mV, worst residual "
+                     f"{worst * 1e3:.3f} mV against {band * 1e3:.3f} mV, {len(scratch.failed)} searches off the "
+                     f"vote's replay")
+        return worst <= band
+
+    passed, failed = CASE_LEVELS[-1], None
+    for level in MARGIN_LEVELS:
+        result = holds(level)
+        if result is None:
+            return None, notes
+        if not result:
+            failed = level
+            break
+        passed = level
+    if failed is None:
+        checks.failed.append(f"ripple margin: no search left {band * 1e3:.3f} mV up to x{MARGIN_LEVELS[-1]:g}")
+        return None, notes
+    for _ in range(MARGIN_HALVINGS):
+        level = round(math.sqrt(passed * failed), 3)
+        result = holds(level)
+        if result is None:
+            return None, notes
+        if result:
+            passed = level
+        else:
+            failed = level
+    return failed, notes
+
+
+def plot(path, records, model, ripple_pp):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -441,7 +545,7 @@ def plot(path, records, model):
     axes.plot([record[1] * 1e3 for record in tied], [record[2] * 1e3 for record in tied], "o", markersize=4,
               markerfacecolor="none", label="ended on a tie")
     for level, style, name in ((model.tie_band, "--", "tie band m"),
-                               (model.tie_band + model.lsb / 2, ":", "m + LSB/2")):
+                               (model.tie_band + abs(model.lsb) / 2, ":", "m + LSB/2")):
         axes.axhline(level * 1e3, linestyle=style, color="grey", linewidth=0.8, label=name)
         axes.axhline(-level * 1e3, linestyle=style, color="grey", linewidth=0.8)
     # ends of the trim range
@@ -449,7 +553,7 @@ def plot(path, records, model):
         axes.axvline(edge * 1e3, color="grey", linewidth=0.8)
     axes.set_xlabel("offset before calibration at code 100000 (mV)")
     axes.set_ylabel("residual (mV)")
-    axes.set_title("cal_sar against the Verilog-A model, tt, 10.17 mV ripple", fontsize=10)
+    axes.set_title(f"cal_sar against the Verilog-A model fitted at tt, {ripple_pp * 1e3:.2f} mV ripple", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
@@ -457,11 +561,68 @@ def plot(path, records, model):
     figure.savefig(path)
 
 
+def lo_cases():
+    lo_stop, lo_resume = 48.75e-6, 54.75e-6
+    return [
+        single("no_lo", 1, 100e-6, 6.8e-3, lo_start=NEVER, lo_stop=2 * NEVER, lo_resume=3 * NEVER),
+        single("late_lo", 1, 70e-6, LATE_OFFSET, lo_start=FIRST_EN + LATE_LO_S - 0.25e-6),
+        single("lost_lo", 1, 104e-6, -9e-3, lo_stop=lo_stop, lo_resume=lo_resume),
+    ]
+
+
+def judge_lo_cases(checks, traces, model):
+    # no lo: en high from 4 us, done low to the end
+    trace = traces["no_lo"]
+    if trace is not None:
+        checks.check(not trace.rises("done_d"), "no lo: done rose")
+        checks.notes.append(f"no lo: done low from en to {(trace.end - FIRST_EN) * 1e6:.1f} us after en, "
+                            f"{len(trace.rises('strobe_d'))} strobes")
+        checks.check(not trace.rises("strobe_d"), "no lo: strobe ran")
+        checks.check(trace.value("busy_d", trace.end) == "1", "no lo: busy low")
+
+    # lo starting 10 us after en
+    trace = traces["late_lo"]
+    if trace is not None:
+        final, timing = check_search(checks, trace, "late lo", FIRST_EN, trace.end, model, LATE_OFFSET)
+        if timing is not None:
+            checks.notes.append(f"late lo: done {(timing[0] - FIRST_EN - LATE_LO_S) * 1e6:.3f} us after the lo started")
+
+    # lo stopping after done for 6 us, then back
+    trace = traces["lost_lo"]
+    if trace is not None:
+        lo_stop, lo_resume = 48.75e-6, 54.75e-6
+        check_search(checks, trace, "lost lo, first search", FIRST_EN, lo_stop, model, -9e-3, FIRST_WINDOW)
+        falls = trace.falls("done_d", lo_stop)
+        last_edge = max(time for time, _ in trace.changes["lo_d"] if time < lo_stop + 1e-6)
+        if checks.check(len(falls) == 1, f"lost lo: done fell {len(falls)} times, not once"):
+            late = falls[0] - last_edge
+            checks.notes.append(f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
+            checks.check(LO_LOST_S <= late <= LO_LOST_S + 7 * CLOCK_PERIOD,
+                         f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
+            checks.check(trace.code(falls[0] + CLOCK_PERIOD) == MID_CODE, "lost lo: code not back at 100000")
+            checks.check(not trace.rises("done_d", falls[0], lo_resume), "lost lo: done rose without the lo")
+            check_search(checks, trace, "lost lo, second search", falls[0], trace.end, model, -9e-3)
+
+
+def print_figures(checks, figures, verbose, unknown_outputs):
+    for message in checks.notes if verbose else []:
+        print(message)
+    for message in checks.failed:
+        print(f"check failed: {message}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"failures = {len(checks.failed)}")
+    if unknown_outputs is not None:
+        print(f"unknown_outputs = {unknown_outputs}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--step-mv", type=float, default=0.55, help="offset step of the sweep")
-    parser.add_argument("--sweep-only", action="store_true", help="only the ripple and the sweep")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--step-mv", type=float, default=0.55, help="offset step of the sweeps")
+    parser.add_argument("--parts", type=int, default=2, help="runs that share each sweep")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--sweep-only", metavar="MODEL", help="only the sweep at the seed's ripple, with the model "
+                        "that a bench run saved (its model.json)")
     parser.add_argument("--record", help="write offset and residual of every search to this file")
     parser.add_argument("--plot", help="plot the recorded residual against the offset into this PNG")
     arguments = parser.parse_args(argv)
@@ -469,7 +630,9 @@ def main(argv=None):
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     checks = Checks()
-    vvp = build(run_dir)
+    figures = {}
+    build(run_dir)
+    step = arguments.step_mv * 1e-3
 
     unknown_outputs = None
     if not arguments.sweep_only:
@@ -481,118 +644,66 @@ def main(argv=None):
             if line.startswith("reset test:"):
                 print(line)
 
-    lsb = 2 * R_LOAD * I_LSB * DAC_SIGN
-    values = sweep_values(lsb, arguments.step_mv * 1e-3, extra=not arguments.record)
-    halves = max(arguments.jobs, 1)
-    runs = [sweep_run(f"sweep_{index}", values[index::halves]) for index in range(halves)]
-    runs.append(Run("ripple", 10.5e-6, [(0, 0)], [(0, 0)], step=5e-9, ripple=True))
-    if not arguments.sweep_only:
-        lo_stop, lo_resume = 48.75e-6, 54.75e-6
-        runs += [
-            Run("no_lo", 100e-6, edges_en([FIRST_EN], 200e-6), [(0, 6.8e-3)], lo_gate=[(0, 0)]),
-            Run("late_lo", 70e-6, edges_en([FIRST_EN], 200e-6), [(0, LATE_OFFSET)],
-                lo_gate=[(0, 0), (FIRST_EN + LATE_LO_S - 0.25e-6, 0), (FIRST_EN + LATE_LO_S - 0.24e-6, 1)]),
-            Run("lost_lo", 104e-6, edges_en([FIRST_EN], 200e-6), [(0, -9e-3)],
-                lo_gate=[(0, 1), (lo_stop, 1), (lo_stop + 10e-9, 0), (lo_resume, 0), (lo_resume + 10e-9, 1)]),
-        ]
-    codes = run_all(runs, run_dir, vvp, arguments.jobs)
-    traces = {run.name: load(checks, run_dir, run, codes[run.name]) for run in runs}
+    try:
+        fitted = Fitted.load(arguments.sweep_only) if arguments.sweep_only else fit(run_dir, checks, figures)
+    except (ngspice.SimulationError, MeasurementError, OSError) as error:
+        print(f"logic: error: {error}", file=sys.stderr)
+        return 1
+    if fitted is None:
+        print_figures(checks, figures, True, unknown_outputs)
+        return 0
+    fitted.save(run_dir / "model.json")
+
+    # the cases, from no ripple up to 1.5 times the seed's
+    levels = (1,) if arguments.sweep_only else CASE_LEVELS
+    cases = {level: [ripple_case(level)] + sweep_cases(level, fitted, step, arguments.parts,
+                                                       ties=not arguments.record) for level in levels}
+    extra = [] if arguments.sweep_only else lo_cases()
+    every = [case for level in levels for case in cases[level]] + extra
+    reversals = []
+    traces = run_cases(every, run_dir, fitted, arguments.jobs, checks, reversals)
     simulation_failed = any(trace is None for trace in traces.values())
 
-    figures = {}
-    model = None
-    if traces["ripple"] is not None:
-        model, ripple_pp, lo_component = model_from_ripple(checks, run_dir, traces["ripple"])
-        figures.update(ripple_pp_mv=ripple_pp * 1e3, ripple_lo_mv=lo_component * 1e3,
-                       tie_band_mv=model.tie_band * 1e3, lsb_mv=model.lsb * 1e3)
+    judged = {level: judge_level(checks, level, cases[level], traces, run_dir, fitted) for level in levels}
+    seed = judged[1]
+    if seed.model is not None:
+        figures.update(ripple_pp_mv=seed.ripple_pp * 1e3, tie_band_mv=seed.model.tie_band * 1e3,
+                       lsb_mv=abs(fitted.lsb) * 1e3)
+        if extra:
+            judge_lo_cases(checks, traces, seed.model)
+    for level in levels:
+        if judged[level].model is not None and judged[level].records:
+            checks.notes.append(f"x{level:g}: ripple {judged[level].ripple_pp * 1e3:.3f} mV peak to peak, tie band "
+                                f"{judged[level].model.tie_band * 1e3:.3f} mV, {len(judged[level].records)} searches, "
+                                f"{sum(1 for record in judged[level].records if record[4])} ties, worst residual "
+                                f"{worst_residual(judged[level]) * 1e3:.3f} mV")
+    records = [record for level in levels for record in judged[level].records]
+    inside = [abs(record[2]) for record in records if record[5]]
+    if inside:
+        figures.update(sweep_residual_mv=max(inside) * 1e3, sweep_searches=len(records),
+                       sweep_ties=sum(1 for record in records if record[4]),
+                       cal_clocks=max(judged[level].worst_clocks for level in levels))
+    if not simulation_failed and not arguments.sweep_only:
+        margin, notes = margin_search(run_dir, fitted, step, arguments.parts, arguments.jobs, checks, reversals)
+        checks.notes.extend(notes)
+        if margin is not None:
+            figures["ripple_margin"] = float(margin)
 
-    records = []
-    checks.check(model is not None, "sweep and lo cases not judged: no ripple samples")
-    if model is not None:
-        worst_clocks = 0
-        for run in runs[:halves]:
-            trace = traces[run.name]
-            if trace is None:
-                checks.failed.append(f"{run.name}: {len(run.values)} searches not judged")
-                continue
-            for rise, offset in zip(run.rises, run.values):
-                label = f"offset {offset * 1e3:+.3f} mV"
-                start = rise
-                stop = rise + EN_HIGH
-                final, timing = check_search(checks, trace, label, start, stop, model, offset, FIRST_WINDOW)
-                if timing is None:
-                    continue
-                done, clocks, tied = timing
-                worst_clocks = max(worst_clocks, clocks)
-                checks.check(clocks <= SEARCH_CLOCKS, f"{label}: done after {clocks} clocks")
-                records.append((offset, model.residual(MID_CODE, offset), model.residual(final, offset), final, tied))
-        in_range = [record for record in records
-                    if model.residual(CODES - 1, record[0]) <= 0 <= model.residual(0, record[0])]
-        checks.check(len(in_range) > 0, "sweep: no search inside the trim range")
-        if in_range:
-            figures["sweep_residual_mv"] = max(abs(record[2]) for record in in_range) * 1e3
-            figures["sweep_searches"] = len(records)
-            figures["sweep_ties"] = sum(1 for record in records if record[4])
-            figures["cal_clocks"] = worst_clocks
+    figures.update(time_reversals=len(reversals), worst_reversal_ps=max(reversals, default=0.0) * 1e12)
 
-    if model is not None and not arguments.sweep_only:
-        # no lo: en high from 4 us, done low to the end
-        trace = traces["no_lo"]
-        if trace is not None:
-            checks.check(not trace.rises("done_d"), "no lo: done rose")
-            checks.notes.append(f"no lo: done low from en to {(trace.end - FIRST_EN) * 1e6:.1f} us after en, "
-                                f"{len(trace.rises('strobe_d'))} strobes")
-            checks.check(not trace.rises("strobe_d"), "no lo: strobe ran")
-            checks.check(trace.value("busy_d", trace.end) == "1", "no lo: busy low")
-
-        # lo starting 10 us after en
-        trace = traces["late_lo"]
-        if trace is not None:
-            final, timing = check_search(checks, trace, "late lo", FIRST_EN, trace.end, model, LATE_OFFSET)
-            if timing is not None:
-                checks.notes.append(f"late lo: done {(timing[0] - FIRST_EN - LATE_LO_S) * 1e6:.3f} us after the lo started")
-
-        # lo stopping after done for 6 us, then back
-        trace = traces["lost_lo"]
-        if trace is not None:
-            final, timing = check_search(checks, trace, "lost lo, first search", FIRST_EN, lo_stop, model, -9e-3,
-                                         FIRST_WINDOW)
-            falls = trace.falls("done_d", lo_stop)
-            last_edge = max(time for time, _ in trace.changes["lo_d"] if time < lo_stop + 1e-6)
-            if checks.check(len(falls) == 1, f"lost lo: done fell {len(falls)} times, not once"):
-                late = falls[0] - last_edge
-                checks.notes.append(f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
-                checks.check(LO_LOST_S <= late <= LO_LOST_S + 7 * CLOCK_PERIOD,
-                             f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
-                checks.check(trace.code(falls[0] + CLOCK_PERIOD) == MID_CODE, "lost lo: code not back at 100000")
-                checks.check(not trace.rises("done_d", falls[0], lo_resume), "lost lo: done rose without the lo")
-                check_search(checks, trace, "lost lo, second search", falls[0], trace.end, model, -9e-3)
-
-    if arguments.record and records:
+    if arguments.record and seed.records:
         with open(arguments.record, "w") as stream:
             stream.write("offset_mv untrimmed_mv residual_mv code tied\n")
-            for offset, untrimmed, residual, final, tied in sorted(records):
+            for offset, untrimmed, residual, final, tied, _ in sorted(seed.records):
                 stream.write(f"{offset * 1e3:.4f} {untrimmed * 1e3:.4f} {residual * 1e3:.4f} {final} {int(tied)}\n")
-        bound = model.tie_band + model.lsb / 2
-        outside = [record for record in in_range if abs(record[2]) > bound]
-        for record in outside:
-            print(f"outside the tie band and half an lsb: offset {record[0] * 1e3:+.3f} mV, "
-                  f"residual {abs(record[2]) * 1e3:.3f} mV, code {record[3]}")
+        bound = seed.model.tie_band + abs(seed.model.lsb) / 2
+        outside = [record for record in seed.records if record[5] and abs(record[2]) > bound]
         figures["record_bound_mv"] = bound * 1e3
         figures["record_outside"] = len(outside)
         if arguments.plot:
-            plot(arguments.plot, records, model)
+            plot(arguments.plot, seed.records, seed.model, seed.ripple_pp)
 
-    verbose = not arguments.record
-    for message in checks.notes if verbose else []:
-        print(message)
-    for message in checks.failed:
-        print(f"check failed: {message}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"failures = {len(checks.failed)}")
-    if unknown_outputs is not None:
-        print(f"unknown_outputs = {unknown_outputs}")
+    print_figures(checks, figures, not arguments.record, unknown_outputs)
     return 1 if simulation_failed else 0
 
 

@@ -1,10 +1,8 @@
 """Long records of the Verilog-A mixer model fitted at one corner: compression, intercept and a 1 ms spectrum."""
 
 import argparse
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -12,40 +10,17 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import MODEL_MIXER  # noqa: E402
+from measure import model_fit, ngspice  # noqa: E402
 from measure.records import amplitude_spectrum, compression_point, intercept, largest_spur  # noqa: E402
 from measure.spectrum import MeasurementError, decibels, read_wrdata, tone  # noqa: E402
 
+DECK = ROOT / "benches" / "model_records.sp"
 OSDI = ROOT / "build" / "veriloga" / "gopmix.osdi"
 SETTLE = 10e-6
 CARRIER_HZ = 1.1e6
 SECOND_TONE_HZ = 1.12e6
 LO_HZ = 1e6
 IF_HZ = 1e5
-
-# the model bench's sensor, lo and next stage, with a second tone in series
-DECK = "{title}\n{settings}\n\n" + MODEL_MIXER + """
-vcm cm 0 0.65
-vrfp1 rfpmid cm sin(0 {first} {first_hz} 0 0 0)
-vrfp2 rfpsource rfpmid sin(0 {second} {second_hz} 0 0 0)
-vrfn1 rfnmid cm sin(0 {first} {first_hz} 0 0 180)
-vrfn2 rfnsource rfnmid sin(0 {second} {second_hz} 0 0 180)
-rrfp rfpsource rfp 10k
-rrfn rfnsource rfn 10k
-cnextp ifp 0 2p
-cnextn ifn 0 2p
-
-.control
-save v(ifp) v(ifn)
-tran 2n {stop} {save_from} 5n
-set wr_vecnames
-set wr_singlescale
-option numdgt=10
-wrdata {data} v(ifp) v(ifn)
-.endc
-
-.end
-"""
 
 COMPRESSION_AMPLITUDES = (0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.12, 0.15, 0.2, 0.25, 0.3, 0.4)
 TWO_TONE_AMPLITUDE = 0.01
@@ -67,26 +42,19 @@ def settings(run):
 class Records:
     def __init__(self, run, out):
         self.out = out
-        self.settings = settings(run)
-        self.card = (run / "model.card").read_text().strip()
-        if not self.card.startswith(".model mixer_fit gopmix_mixer"):
-            raise RecordError(f"{run / 'model.card'}: not a fitted model card")
+        (out / "settings.spice").write_text(settings(run) + "\n")
+        try:
+            self.parameters = model_fit.card_parameters((run / "model.card").read_text())
+        except MeasurementError as error:
+            raise RecordError(f"{run / 'model.card'}: {error}") from None
         (out / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
     def simulate(self, name, first, second, window):
-        data = f"{name}.dat"
-        deck = self.out / f"{name}.sp"
-        deck.write_text(DECK.format(title=f"model record {name}", settings=self.settings, card=self.card,
-                                    first=first / 2, second=second / 2, first_hz=CARRIER_HZ,
-                                    second_hz=SECOND_TONE_HZ, stop=SETTLE + window,
-                                    save_from=SETTLE - 0.1e-6, data=data))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.out, capture_output=True, text=True, check=False,
-                             env=dict(os.environ, SPICE_USERINIT_DIR=str(self.out)))
-        log = run.stdout + run.stderr
-        deck.with_suffix(".log").write_text(log)
-        if run.returncode != 0 or re.search(r"^error|timestep too small|singular matrix", log, re.I | re.M):
-            raise RecordError(f"{deck.name}: ngspice failed, see {deck.with_suffix('.log').name}")
-        columns = read_wrdata(self.out / data, ["v(ifp)", "v(ifn)"])
+        values = dict(self.parameters, first=first / 2, second=second / 2, first_hz=CARRIER_HZ,
+                      second_hz=SECOND_TONE_HZ, stop=SETTLE + window, save_from=SETTLE - 0.1e-6)
+        deck = ngspice.deck_copy(DECK, self.out, values, name=f"{name}.sp")
+        ngspice.run(deck, ngspice.environment(self.out), outputs=("record.dat",))
+        columns = read_wrdata(self.out / "record.dat", ["v(ifp)", "v(ifn)"])
         return columns["time"], columns["v(ifp)"] - columns["v(ifn)"]
 
 
@@ -139,12 +107,10 @@ def main(argv=None):
     frequencies, amplitudes = amplitude_spectrum(time, output, SETTLE, stop, 200000)
     numpy.savetxt(out / "spectrum.txt", numpy.column_stack([frequencies, amplitudes]), header="frequency_hz amplitude_v")
     signal = abs(tone(time, output, SETTLE, stop, IF_HZ))
-    lo = abs(tone(time, output, SETTLE, stop, LO_HZ))
-    carrier = abs(tone(time, output, SETTLE, stop, CARRIER_HZ))
+    # The fitted model is balanced, so its LO and carrier components are solver
+    # residue; they are left out of the records, and the spur search skips them.
     spur_hz, spur = largest_spur(frequencies, amplitudes, (IF_HZ, LO_HZ, CARRIER_HZ), 10e6)
     report(f"if_tone_mv = {signal * 1e3:.4g}")
-    report(f"lo_dbc = {decibels(max(lo, 1e-15) / signal):.4g}")
-    report(f"carrier_dbc = {decibels(max(carrier, 1e-15) / signal):.4g}")
     report(f"spur_khz = {spur_hz * 1e-3:.6g}")
     report(f"spur_dbc = {decibels(spur / signal):.4g}")
     (out / "records.txt").write_text("\n".join(lines) + "\n")
@@ -154,6 +120,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RecordError, MeasurementError, OSError) as error:
-        report(f"model_records: error: {error}", file=sys.stderr)
+    except (RecordError, ngspice.SimulationError, MeasurementError, OSError) as error:
+        print(f"model_records: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,8 @@ decks set .param mm_GROUP to 1 or 0 with switch_parameters.
 import os
 import pathlib
 import re
-import subprocess
+
+from . import ngspice
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim")
 
@@ -101,17 +102,16 @@ def bench_run(groups, bench):
 
 def environment(folder):
     """The environment in which a deck written into a run folder finds the kit and its .spiceinit."""
-    userinit = pathlib.Path(folder).parents[2] / "spice"
-    return dict(os.environ, SPICE_USERINIT_DIR=str(userinit), PDK="ihp-sg13g2")
+    return ngspice.signoff_environment(folder)
 
 
 def simulate(deck, settings):
     """ngspice on one deck in its own folder: its log, with an error line if ngspice failed."""
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=settings,
-                         capture_output=True, text=True, check=False)
-    if run.returncode != 0:
-        return run.stdout + run.stderr + "\nerror: ngspice exited with " + str(run.returncode)
-    return run.stdout + run.stderr
+    try:
+        return ngspice.run(deck, settings)
+    except ngspice.SimulationError as error:
+        log = deck.with_suffix(".log")
+        return (log.read_text() if log.is_file() else "") + f"\nerror: {error}\n"
 
 
 def failed(log):

@@ -180,3 +180,18 @@ def model_card(name, parameters):
         value = parameters[key]
         values.append(f"{key}={value:d}" if key == "dac_sign" else f"{key}={value:.8g}")
     return f".model {name} gopmix_mixer " + " ".join(values)
+
+
+def card_parameters(card):
+    """The parameters of a .model line written by model_card."""
+    words = card.split()
+    if len(words) < 3 or words[0].lower() != ".model" or words[2] != "gopmix_mixer":
+        raise MeasurementError("not a gopmix_mixer model card")
+    values = dict(word.split("=", 1) for word in words[3:] if "=" in word)
+    missing = [key for key in MODEL_PARAMETERS if key not in values]
+    if missing:
+        raise MeasurementError(f"the model card sets no {', '.join(missing)}")
+    try:
+        return {key: int(values[key]) if key == "dac_sign" else float(values[key]) for key in MODEL_PARAMETERS}
+    except ValueError as error:
+        raise MeasurementError(f"the model card holds a value that is not a number: {error}") from None

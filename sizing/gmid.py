@@ -5,11 +5,15 @@ import csv
 import os
 import pathlib
 import shutil
-import subprocess
+import sys
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import ngspice  # noqa: E402
+
 BUILD = ROOT / "build" / "gmid"
 LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0, 4.0, 8.0)
 WIDTH_UM = 10.0
@@ -61,10 +65,7 @@ def simulate(kind, corner, vds=0.3):
                            start=0, stop=sign * 1.2, step=sign * 0.005, out=raw.name)
         sweep = BUILD / f"{kind}_{corner}_l{length:g}.sp"
         sweep.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", sweep.name], cwd=BUILD, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-        if done.returncode or not raw.exists():
-            raise RuntimeError(f"ngspice failed for {kind} {corner} L={length}: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+        ngspice.run(sweep, ngspice.environment(), outputs=(raw.name,))
         data = numpy.loadtxt(raw, skiprows=1)
         with open(table_path(kind, corner, length), "w", newline="") as stream:
             writer = csv.writer(stream)
