@@ -80,3 +80,69 @@ def test_a_garbled_results_line_stops_the_datasheet(tmp_path):
     table.write_text("configuration,kind,name,corner,seed,value,unit\ngopmix,figure,mixer.supply_ua,tt,,eighteen,\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.Results(datasheet.read_csv(table))
+
+
+def committed_rows():
+    table = datasheet.Results(datasheet.read_csv("doc/results/signoff.csv"))
+    specs = datasheet.read_specs((("gopmix", "signoff/gopmix.toml"), ("gilbert_core", "signoff/gilbert_core.toml")))
+    # a row added after the committed sign-off run has no result until the next one
+    specs = [(configuration, spec) for configuration, spec in specs if (configuration, spec["name"]) in table.rows]
+    return table, datasheet.judged_rows(table, specs, datasheet.read_pending("signoff/pending"))
+
+
+def test_the_readme_section_is_replaced_and_the_rest_kept():
+    before = "# Title\r\n\nkept above, 14.7 dB\n"
+    after = "\nkept below\n\n| a | b |\n"
+    readme = before + datasheet.README_BEGIN + "\nold table\nold figure 3163 s\n" + datasheet.README_END + after
+    spliced = datasheet.splice(readme, "\nnew table\n")
+    assert spliced == before + datasheet.README_BEGIN + "\n\nnew table\n" + datasheet.README_END + after
+    assert datasheet.splice(spliced, "\nnew table\n") == spliced
+
+
+@pytest.mark.parametrize("markers", [
+    [],
+    [datasheet.README_BEGIN],
+    [datasheet.README_END],
+    [datasheet.README_END, datasheet.README_BEGIN],
+    [datasheet.README_BEGIN, datasheet.README_END, datasheet.README_BEGIN, datasheet.README_END],
+    [datasheet.README_BEGIN, datasheet.README_BEGIN, datasheet.README_END],
+])
+def test_missing_or_doubled_markers_stop_the_generator(markers):
+    readme = "# Title\n\n" + "".join(marker + "\ntext\n" for marker in markers)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.splice(readme, "\nnew table\n")
+
+
+def test_a_readme_without_markers_is_left_alone(tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n\n## Results\n\nhand-typed table\n")
+    code = datasheet.main(["--out", str(tmp_path / "datasheet.md"), "--readme", str(readme)])
+    assert code == 1
+    assert "marker" in capsys.readouterr().err
+    assert readme.read_text() == "# Title\n\n## Results\n\nhand-typed table\n"
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def table_cells(text, name):
+    line = next(line for line in text.splitlines()
+                if line.startswith("| ") and (f"({name})" in line or f"({name}, " in line))
+    return line.split(" | ")[2:5]
+
+
+def test_the_readme_and_the_datasheet_print_the_same_figure():
+    table, rows = committed_rows()
+    records = datasheet.read_records("doc/results/records.csv")
+    crossings = sorted({corner for name, corner in records if name == "crossing.conv_gain_db"})
+    sheet = datasheet.document(table, records, rows, crossings)
+    readme = datasheet.readme_section(table, rows)
+    for row in rows:
+        assert table_cells(readme, row.name) == table_cells(sheet, row.name)
+    worst_seed = max(value for corner, _, value in table.rows[("gopmix", "offset_trimmed")] if corner == "tt")
+    assert table_cells(readme, "offset_trimmed")[0] == f"{datasheet.number(worst_seed)} mV"
+
+
+def test_the_reset_test_and_the_logic_bench_name_their_own_runs():
+    _, rows = committed_rows()
+    simulated = {row.name: row.simulated for row in rows}
+    assert simulated["logic_reset"] == "RTL alone in Icarus"
+    assert simulated["logic_bench"] == "RTL in Icarus against the model at tt"

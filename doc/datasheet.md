@@ -15,7 +15,7 @@ Every figure below names the run that made it. Sign-off figures come from the la
 | ibias | input | sinks 1 uA from a source on vdd, pin at 0.258 V at tt | NMOS diode of the bias cell |
 | rfp, rfn | input | common mode 0.6 to 0.7 V, 20 mV peak differential | gates of the input pair, driven through 10 kOhm each |
 | lo | input | 0 to vdd square, 1 MHz, 2 ns edges | inverter input of the LO buffer |
-| clk | input | 0 to vdd square, 16/3 MHz, edges 1/32 LO period after the LO edges | kit buffer and synchroniser of cal_sar |
+| clk | input | 0 to vdd square, 16/3 MHz, edges 1/32 LO period after the LO edges | clock input of cal_sar, unbuffered |
 | en | input | 0 or vdd | low holds the trim code at 100000, a rising edge starts the calibration |
 | ifp, ifn | output | common mode 0.993 / 0.794 / 1.18 V at tt / ss / ff | 2 pF to ground each, the next stage |
 | done | output | 0 or vdd | kit buffer, high once the trim code is final |
@@ -45,32 +45,32 @@ Each row of the specification and the project's own rows, with the worst figure 
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
-| Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.76 |  |  | extracted core | met |
-| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 | 18.62 | 10.51 | extracted core | met |
-| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.26 | 0.963 | 0.926 | extracted core | met |
-| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.26 | 0.963 | 0.926 | extracted core | stretch, met |
-| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.56 | 5.06 | 2.27 | extracted core | reported |
-| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 | 41.88 | 41.88 | extracted core | met |
-| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 88.83 | 85.63 | 83.73 | extracted core | met |
-| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.09 | 30.95 | 25.06 | extracted core | reported |
-| Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 | 20.21 | 26.11 | extracted core | met |
-| Supply current, typical corner (supply_current) | at most 36 uA | 18.55 |  |  | extracted core | met |
-| Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 | 79.23 | 68.40 | schematic | met |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 | 0.130 | 0.0021 | model against extracted core | met |
-| Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus with the model | met |
-| Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL in Icarus with the model | met |
+| Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.76 dB |  |  | extracted core | met |
+| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 dB | 18.62 dB | 10.51 dB | extracted core | met |
+| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.26 mV | 0.963 mV | 0.926 mV | extracted core | met |
+| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.26 mV | 0.963 mV | 0.926 mV | extracted core | stretch, met |
+| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.56 mV | 5.06 mV | 2.27 mV | extracted core | reported |
+| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | extracted core | met |
+| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 88.83 dB | 85.63 dB | 83.73 dB | extracted core | met |
+| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.09 dB | 30.95 dB | 25.06 dB | extracted core | reported |
+| Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.11 nV/rtHz | extracted core | met |
+| Supply current, typical corner (supply_current) | at most 36 uA | 18.55 uA |  |  | extracted core | met |
+| Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 deg | 79.23 deg | 68.40 deg | schematic | met |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.130 dB | 0.0021 dB | model against extracted core | met |
+| Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus against the model at tt | met |
+| Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL alone in Icarus | met |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | routed layout | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 17.10 |  |  | routed layout | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 |  |  | routed layout | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 17.10 ns |  |  | routed layout | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 ns |  |  | routed layout | met |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | schematic | met |
-| Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 | 0.00077 | 0.0011 | schematic | met |
-| Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 | 18.50 | 10.55 | model against extracted core | met |
-| Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 |  |  | extracted core | stretch, met |
-| Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 |  |  | extracted core | stretch, met |
-| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.118 |  |  | extracted core | stretch, met |
-| Trim DAC at code 100000, supply current (current_dac) | at most 0.5 uA | 0.378 |  |  | extracted core | stretch, met |
-| Comparator with the preamplifier off and the strobe stopped, supply current (current_comparator) | at most 0.1 uA | 0.00061 |  |  | extracted core | stretch, met |
-| Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 | 18.63 | 10.55 | extracted core | met |
+| Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | schematic | met |
+| Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | model against extracted core | met |
+| Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 uA |  |  | extracted core | stretch, met |
+| Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 uA |  |  | extracted core | stretch, met |
+| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.118 uA |  |  | extracted core | stretch, met |
+| Trim DAC at code 100000, supply current (current_dac) | at most 0.5 uA | 0.378 uA |  |  | extracted core | stretch, met |
+| Comparator with the preamplifier off and the strobe stopped, supply current (current_comparator) | at most 0.1 uA | 0.00061 uA |  |  | extracted core | stretch, met |
+| Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | extracted core | met |
 
 ## Offset and calibration
 
@@ -128,9 +128,9 @@ Longer records use the model fitted at each corner:
 |---|---|---|---|---|
 | Input 1 dB compression, differential peak (mV) | 50.75 | 35.88 | 65.03 | make model-records |
 | Input third-order intercept, differential peak (mV) | 147 | 106.6 | 181 | make model-records |
-| LO component against the IF tone, 1 ms spectrum (dBc) | -96.40 | -87.50 | -98.70 | make model-records |
-| Carrier component against the IF tone, 1 ms spectrum (dBc) | -86.80 | -81.20 | -69.50 | make model-records |
 | Sum tone at 2.1 MHz against the IF tone, the largest spur (dBc) | -14.60 | -18 | -10.70 | make model-records |
+
+The model's LO and carrier feedthrough are not given, because the fitted model is balanced apart from its ripple. The feedthrough of the circuit with its layout and mismatch comes from the transistor runs, in the lo_rejection rows above.
 
 ![Gain against carrier amplitude, model](figures/model_compression.png)
 
