@@ -1182,7 +1182,7 @@ The 60 mismatch runs of the mixer were made with the comparator without memory o
 
 The expected count is the sum over the seeds of the chance that the comparator's offset (its mean and sigma at that corner from the comparator's 20 seeds) plus a uniform error of half an LSB exceeds the seed's offset before calibration. 20 seeds of 59 ended further from zero, against 17.6 expected from the comparator's offset alone, so no memory or dead band beyond that offset is left in the search. With the comparator of the first circuit the same seeds gave the same worst figures (2.16 mV at tt seed 15, 2.18 mV at ss seed 15, 3.35 mV at ff seed 12), and 20 of 60 ended further from zero: the remembered kick, at most 0.08 mV at ff, had not moved the final codes of those seeds.
 
-Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the trial offsets at -0.9, -7.8, -4.3, -2.6, -3.2 and -3.3 mV over the six bits and a final -3.35 mV with 4.9 mV of ripple, so the search converges on a point about 3 mV from zero. That is consistent with a comparator offset of 2.5 to 3 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needs the dominant device group found first, which has not been done.
+Every seed that started above the residual budget of 3.2 mV ended inside it (ss seeds 12, 17, 18 and 19 from 3.85, 4.63, 4.51 and 5.01 mV to 0.54, 0.35, 1.22 and 0.70 mV, tt seeds 18 and 19 from 3.20 and 3.47 mV to 1.32 and 0.14 mV). One seed ends outside the budget: ff seed 12, from 1.59 mV to 3.35 mV, which also misses the 3 mV stretch row. Its IF waveform shows the trial offsets at -0.9, -7.8, -4.3, -2.6, -3.2 and -3.3 mV over the six bits and a final -3.35 mV with 4.9 mV of ripple, so the search converges on a point about 3 mV from zero. That is consistent with a comparator offset of 2.5 to 3 sigma at ff (1.15 mV sigma, -0.48 mV mean, worst of 20 comparator seeds 2.37 mV) plus the tie band of that seed's ripple. tt seed 15 converges on +1.4 to +2.2 mV from above, each trial step halving the distance, which is the comparator's offset seen through a correct search. The ff miss is therefore the comparator's offset, over its 0.6 mV budget at every corner, and not the search. Bringing the comparator to its budget needed the dominant device group found first, which the record of the comparator's offset by device group and its resizing did later.
 
 The same set with the LO buffer's wire loads gave the same worst figures (2.16, 1.99 and 3.35 mV at tt, ss and ff) and the same count of seeds ending further from zero, with ff seed 17 lost to a stall at an LO edge (see the design failures).
 
@@ -1624,7 +1624,7 @@ The model's IF output lags the transistors' by 2.4 to 2.8 degrees, most likely t
 
 With the planted IF capacitor ten times too large (``faults/if_cap_tenfold.patch``), the fit follows the slip and the model gives 7.75, 8.43 and 6.67 dB against 7.79, 8.58 and 6.67 dB from the transistors, so model_agreement stays met and the project row model_gain (at least 8 dB on the model bench) fails at tt and ff.
 
-Long records use the model fitted at each corner (``make model-records CORNER=c``, about 30 s each):
+Long records use the model fitted at each corner (``make model-records CORNER=c``, about 30 s each, run again with the decks as files, which moved compression and IIP3 in their fourth digit at most):
 
 .. list-table:: records of the model
    :header-rows: 1
@@ -1638,8 +1638,8 @@ Long records use the model fitted at each corner (``make model-records CORNER=c`
      - 18.81
      - 10.65
    * - input 1 dB compression, peak differential (mV)
-     - 50.75
-     - 35.88
+     - 50.76
+     - 35.87
      - 65.03
    * - IM3 at 10 mV per tone, 1.10 and 1.12 MHz (dBc)
      - -46.7
@@ -1647,34 +1647,14 @@ Long records use the model fitted at each corner (``make model-records CORNER=c`
      - -50.3
    * - IIP3 per tone, peak differential (mV)
      - 147
-     - 106.6
-     - 181
+     - 106.7
+     - 181.1
    * - 1 ms spectrum, sum tone at 2.1 MHz (dBc)
      - -14.6
      - -18.0
      - -10.7
 
 The sum tone is the largest product in the 1 ms spectrum, attenuated only by the IF pole, and the next stage's filter must take it. The records give no LO or carrier component. The fitted model is balanced (i_ripple and i_offset are zero in the model bench's fit), so those components came out at -70 to -99 dBc, which is solver residue, while the transistors give 25 to 31 dB of LO rejection on their worst seed. LO feedthrough is therefore taken from the transistor runs only (the lo_rejection rows of the mixer bench), and ``benches/model_records.sp`` with ``benches/model_records.py`` now reports compression, intercept and the largest spur. At tt, IIP3 from 5, 10 and 20 mV per tone is 142.8, 147.0 and 151.8 mV with an IM3 slope of 2.9. Against the transistors (the bench's transistor deck at larger carriers), the model stays within 0.44 dB up to 80 mV peak (tt 50 mV: 14.09 dB extracted against about 13.9 dB; tt 80 mV: 12.35 against 12.76 dB; ss 80 mV: 15.25 against 15.29 dB). Its compression point is probably 10 to 15% low, because the real pair bends where the bleed current runs out rather than as a tanh.
-
-Failures met while building the model:
-
-Model of the wrong polarity
-   With lop held high the transistors' ifp - ifn rises with rfp - rfn, and the first model's fell. The pair's current now enters the mixing current with a minus sign. The bench prints phase_error_deg, which would show a flip as 180 degrees.
-
-Model loaded too late
-   ngspice loads an OSDI library only from an init file. pre_osdi in a batch deck's .control section comes after the netlist is parsed, and the device then reads as an unknown model type. The configuration loads it through ``[spice] osdi``, and the logic bench writes a .spiceinit into its run folder, one level above its cases.
-
-Division by zero at the first Newton step
-   The model's switching function and comparator divide by v(vdd, vss), which is zero at the first iteration of the operating point, so every node went to NaN. The supply is floored at 0.1 V inside the model.
-
-Switching function that is not a tanh
-   A sweep of lop - lon at tt reads k as 4.7 near zero and 8.4 near full swing. k is a least-squares fit over the sweep (6.46 at tt). Gain moves by 0.04 dB between k = 3 and k = 12, because the LO edges are fast.
-
-Pair limit that depends on the fit span
-   A tanh fitted near 20 mV gives i_limit of about 16.5 uA, over +-60 mV 13.7 uA and near 100 mV 12.8 uA at tt. The span is set at +-60 mV, three times the carrier's peak.
-
-Vectors lost between operating points
-   ``alter`` with a vector from an earlier ``op`` failed with "no such variable", because each run opens a new plot. The block deck passes the supply and its sweep points to its control section with ``.csparam``.
 
 Stock flow of cal_sar
 ---------------------
@@ -1747,26 +1727,6 @@ The model's tie band is not the circuit's. The model's ripple is a square wave t
 
 The sequencer's registers are one packed struct with a single idle value, which the reset and the restart after a lost LO both load. The old mixer bench's search (``benches/cal_sar.sp``, Verilator) printed the same figures before and after, and the two modules side by side in Icarus over 50 ms of random inputs (293 searches, 21 restarts) gave no output mismatch. Yosys keeps the same 34 flip-flops.
 
-Failures met while building the logic bench:
-
-Vote compared with >= is no fault
-   At the last strobe a count of exactly 8 takes the tie branch before the kept code is read, so ``votes_total >= Majority`` behaves as ``>`` and a fault built on it changes nothing. The planted logic fault (``faults/vote_last_strobe.patch``) judges the kept bit on the count before the last strobe, and the logic bench counts 58 failures with it.
-
-Two Icarus instances in one process
-   Two d_cosim instances with their own copies of libvvp abort with ``codespace_init: Assertion current_chunk == 0``, because the copies' globals interpose. Each run holds one instance and chains its searches.
-
-Model strings lowered
-   ngspice lowers the case of a model's string parameters, so an image path with capitals pointed nowhere, and the runs finished with no logic and only a warning about mismatched counts. The image is named relative to the run folder, and a run whose log shows the image did not load fails.
-
-Struct patterns across tools
-   Icarus 13 rejects a named pattern and Yosys's read_verilog cannot evaluate a positional one in a localparam, so the idle value is a plain concatenation with each field labelled.
-
-A model typed in from other runs
-   The first logic bench set r_load, c_if, i_lsb and the DAC's sign from older schematic runs, and scaled i_ripple to the worst seed's 10.17 mV, then checked the model's ripple against that same 10.17 mV, a check that could not fail. A DAC with its polarity reversed would have left the bench passing. The bench now fits every parameter from its own block runs at tt and i_ripple from a transistor run of seed 7, and judges the ripple by the margin search in place of the scaled check.
-
-Error lines that the bench never read
-   The first logic bench started ngspice with its own launcher, which looked only at the exit code and at the Icarus image, so "time reversal in Icarus Shim VPI" lines from runs at three times the ripple and more passed unread. Every bench now starts ngspice through ``measure/ngspice.py``, and the logic bench counts the reversals and bounds their length.
-
 Run time
 --------
 
@@ -1783,7 +1743,7 @@ A second ``bash .ci/run`` on a clean clone of the revision whose later commits c
 Design failures
 ===============
 
-Each entry gives a failure met while the circuit was built, its cause and its fix. The failures met while building the Verilog-A model and the logic bench are listed in their own records.
+Each entry gives a failure met while the circuit was built, its cause and its fix.
 
 In the Gilbert core and bias
 ----------------------------
@@ -1853,6 +1813,48 @@ Clock tree balanced across the gate
 
 Flow tool traps
    ``report_power -highest_power_instances`` is not a command of this OpenROAD, so the script writes ``report_power -instances`` to a file. ``report_worst_slack`` has no ``-corner``, so per-corner slack comes from ``report_checks -scenes``. The clock gate, which the kit marks dont_use, passes synthesis and every repair step unchanged when instantiated by name, and the script fails unless exactly one is in the final netlist. strobe is seen as part of the clock network and left as a clock-only output.
+
+In the Verilog-A model
+----------------------
+
+Model of the wrong polarity
+   With lop held high the transistors' ifp - ifn rises with rfp - rfn, and the first model's fell. The pair's current now enters the mixing current with a minus sign. The bench prints phase_error_deg, which would show a flip as 180 degrees.
+
+Model loaded too late
+   ngspice loads an OSDI library only from an init file. pre_osdi in a batch deck's .control section comes after the netlist is parsed, and the device then reads as an unknown model type. The configuration loads it through ``[spice] osdi``, and the logic bench writes a .spiceinit into its run folder, one level above its cases.
+
+Division by zero at the first Newton step
+   The model's switching function and comparator divide by v(vdd, vss), which is zero at the first iteration of the operating point, so every node went to NaN. The supply is floored at 0.1 V inside the model.
+
+Switching function that is not a tanh
+   A sweep of lop - lon at tt reads k as 4.7 near zero and 8.4 near full swing. k is a least-squares fit over the sweep (6.46 at tt). Gain moves by 0.04 dB between k = 3 and k = 12, because the LO edges are fast.
+
+Pair limit that depends on the fit span
+   A tanh fitted near 20 mV gives i_limit of about 16.5 uA, over +-60 mV 13.7 uA and near 100 mV 12.8 uA at tt. The span is set at +-60 mV, three times the carrier's peak.
+
+Vectors lost between operating points
+   ``alter`` with a vector from an earlier ``op`` failed with "no such variable", because each run opens a new plot. The block deck passes the supply and its sweep points to its control section with ``.csparam``.
+
+In the logic bench
+------------------
+
+Vote compared with >= is no fault
+   At the last strobe a count of exactly 8 takes the tie branch before the kept code is read, so ``votes_total >= Majority`` behaves as ``>`` and a fault built on it changes nothing. The planted logic fault (``faults/vote_last_strobe.patch``) judges the kept bit on the count before the last strobe, and the logic bench counts 58 failures with it.
+
+Two Icarus instances in one process
+   Two d_cosim instances with their own copies of libvvp abort with ``codespace_init: Assertion current_chunk == 0``, because the copies' globals interpose. Each run holds one instance and chains its searches.
+
+Model strings lowered
+   ngspice lowers the case of a model's string parameters, so an image path with capitals pointed nowhere, and the runs finished with no logic and only a warning about mismatched counts. The image is named relative to the run folder, and a run whose log shows the image did not load fails.
+
+Struct patterns across tools
+   Icarus 13 rejects a named pattern and Yosys's read_verilog cannot evaluate a positional one in a localparam, so the idle value is a plain concatenation with each field labelled.
+
+A model typed in from other runs
+   The first logic bench set r_load, c_if, i_lsb and the DAC's sign from older schematic runs, and scaled i_ripple to the worst seed's 10.17 mV, then checked the model's ripple against that same 10.17 mV, a check that could not fail. A DAC with its polarity reversed would have left the bench passing. The bench now fits every parameter from its own block runs at tt and i_ripple from a transistor run of seed 7, and judges the ripple by the margin search in place of the scaled check.
+
+Error lines that the bench never read
+   The first logic bench started ngspice with its own launcher, which looked only at the exit code and at the Icarus image, so "time reversal in Icarus Shim VPI" lines from runs at three times the ripple and more passed unread. Every bench now starts ngspice through ``measure/ngspice.py``, and the logic bench counts the reversals and bounds their length.
 
 In simulation and benches
 -------------------------

@@ -60,11 +60,11 @@ def main(argv=None):
     figure, axes = pyplot.subplots(len(CORNERS), 1, figsize=(7, 6), dpi=100, sharex=True)
     for axis, corner in zip(axes, CORNERS):
         folder = runs / corner / "spec" / "model" / corner
-        for name, label, width in (("transistors", "extracted core", 1.2), ("model", "model", 0.8)):
-            data = read_wrdata(folder / f"{name}.dat", ["v(ifp)", "v(ifn)"])
-            inside = (data["time"] >= WINDOW[0]) & (data["time"] <= WINDOW[1])
-            axis.plot(data["time"][inside] * 1e6, (data["v(ifp)"] - data["v(ifn)"])[inside] * 1e3,
-                      linewidth=width, label=label)
+        data = read_wrdata(folder / "mixer.dat", ["v(ifp)", "v(ifn)", "v(modelifp)", "v(modelifn)"])
+        inside = (data["time"] >= WINDOW[0]) & (data["time"] <= WINDOW[1])
+        for prefix, label, width in (("", "extracted core", 1.2), ("model", "model", 0.8)):
+            difference = data[f"v({prefix}ifp)"] - data[f"v({prefix}ifn)"]
+            axis.plot(data["time"][inside] * 1e6, difference[inside] * 1e3, linewidth=width, label=label)
         axis.set_ylabel(f"{corner}: mV")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8, loc="upper right")

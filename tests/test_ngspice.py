@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from measure import model_fit, ngspice
@@ -48,7 +46,6 @@ def test_printed_figures_and_a_missing_one():
         ngspice.printed(log, ["missing"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_run_with_its_figures_and_a_missing_output(tmp_path):
     source = tmp_path / "source.sp"
     source.write_text(DECK)
@@ -60,7 +57,6 @@ def test_a_run_with_its_figures_and_a_missing_output(tmp_path):
         ngspice.run(deck, ngspice.environment(tmp_path), outputs=("divider.dat",))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_broken_deck_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text(DECK.replace("r2 out 0 {bottom}", "r2 out 0 {missing_parameter}"))
