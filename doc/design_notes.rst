@@ -1572,7 +1572,7 @@ The model bench (``benches/model.py``, ``make model CORNER=c``) fits every param
 
 Both runs are decks under ``benches/``: ``model_blocks.sp`` for the block runs and ``model_mixer.sp`` for the comparison. Each includes ``header.spice`` and ``cells.spice`` and takes the fitted values as ``.param`` lines. The bench writes a copy of each into its run folder with those values set, beside the corner's header and the cells, so ``ngspice -b model_mixer.sp`` there (with ``SPICE_USERINIT_DIR`` at the run's ``spice`` folder) repeats the run by hand. ``measure/ngspice.py`` starts every ngspice run of the command benches, the records and the sizing script, and fails a run that exits with an error, prints an error line or a stopped analysis, leaves a promised output unwritten, or runs past 30 minutes.
 
-.. list-table:: model bench, nominal matching (``signoff sim signoff/gopmix.toml model --corner c``)
+.. list-table:: model bench, nominal matching (model bench of the CI run's ``signoff run signoff/gopmix.toml``, transistors and model side by side)
    :header-rows: 1
 
    * - Figure
@@ -1580,17 +1580,17 @@ Both runs are decks under ``benches/``: ``model_blocks.sp`` for the block runs a
      - ss
      - ff
    * - model_gain_db (model)
-     - 14.688
+     - 14.687
      - 18.503
-     - 10.550
+     - 10.547
    * - transistor_gain_db (extracted core)
      - 14.720
      - 18.634
      - 10.548
    * - gain_error_db
-     - 0.032
-     - 0.130
-     - 0.002
+     - 0.033
+     - 0.131
+     - 0.001
    * - fitted gm (uA/V)
      - 186.5
      - 211.6
@@ -1615,12 +1615,8 @@ Both runs are decks under ``benches/``: ``model_blocks.sp`` for the block runs a
      - 5.99
      - 4.66
      - 7.23
-   * - whole bench, extraction included (s)
-     - 11.8
-     - 12.9
-     - 12.9
 
-The model's IF output lags the transistors' by 2.4 to 2.8 degrees, most likely the LO buffer's delay, which the model's bench LO does not have. The delay itself was not measured.
+``signoff sim signoff/gopmix.toml model --corner tt`` takes 16.4 s with the extraction. The model's IF output lags the transistors' by 2.4 to 2.8 degrees, most likely the LO buffer's delay, which the model's bench LO does not have. The delay itself was not measured.
 
 With the planted IF capacitor ten times too large (``faults/if_cap_tenfold.patch``), the fit follows the slip and the model gives 7.75, 8.43 and 6.67 dB against 7.79, 8.58 and 6.67 dB from the transistors, so model_agreement stays met and the project row model_gain (at least 8 dB on the model bench) fails at tt and ff.
 

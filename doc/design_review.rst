@@ -133,7 +133,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The logic bench types in r_load, c_if, i_lsb and the DAC's sign from older schematic runs, while the model bench of the same run fits other values, and its ripple check compares the model with the target it was scaled to, so it cannot fail.
      - high
      - The logic bench runs its block decks at tt itself, fits the model from them, and sweeps the ripple from none to 1.5 times a named seed's, with a ripple margin row.
-     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+     - The logic bench of the CI run (``signoff run signoff/gopmix.toml``, model fitted from the extracted core and the other cells' schematics at tt) fits r_load 48.09 kOhm, c_if 3.300 pF, i_lsb 5.989 nA and a DAC sign of +1 from its own block runs, and i_ripple 0.207 uA from mismatch seed 7 (10.84 mV peak to peak on the transistors). Its cases at 0, 0.5, 1 and 1.5 times that ripple give no failure, and ripple_margin is 6.73 against its row of 1.5. The planted DAC steering slip stops the bench's fit of the DAC, a second fault entry against logic_bench in the same run.
    * - W2
      - The LO watchdog's eight flip-flops stay on the free clock after done and draw 3.99 uA, so the clock gate saves almost nothing.
      - high
@@ -153,7 +153,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The fitted model has no ripple or offset current, so its LO and carrier feedthrough records are solver residue.
      - medium
      - Both currents are fitted to a named transistor seed, or the records are dropped.
-     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+     - The LO and carrier records are dropped from make model-records, the records file and the datasheet, which says that feedthrough is taken from the transistor runs (lo_rejection rows). The model's i_ripple is fitted only inside the logic bench, where the ripple matters to the vote. Run: make model-records at tt, ss and ff on the decks as files, in the design notes.
    * - W6
      - With the LO 10 us late, done rises 52.19 us after en, because the wait restarts when the LO appears, and the CI row counts clocks that no case stretches.
      - medium
@@ -193,7 +193,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - Figures copied by hand into the README disagree with the results table, and the datasheet names a removed clock buffer.
      - low
      - The README's results table is written by the datasheet's generator from the same results file.
-     - Not built yet. It comes with the benches and documents that follow the comparator's repair.
+     - make datasheet writes the README's results between two generated markers and the datasheet from doc/results, with the clock pin and the reset test's netlist corrected and the register map removed. Measurement tests check that both print the same strings for every row and that missing markers stop the generator. make datasheet on the results of the CI run, run twice, leaves no difference.
    * - W14
      - Mixer runs of seeds and input waveforms that CI does not run still stop at LO edges, 1.4 ns into a falling edge, so the cause of V1 was never found.
      - high

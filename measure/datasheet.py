@@ -429,15 +429,26 @@ def document(results, records, rows, crossings):
     # logic
     text += ["", "## Calibration logic", "",
              "cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icarus under ngspice's "
-             "d_cosim against the Verilog-A model at tt with the LO-rate ripple of the worst tt seed, and its "
-             "reset test runs it alone in Icarus. The stock OpenROAD flow takes it, with the kit's clock-gate "
-             "cell, to a routed layout in sg13g2_stdcell, timed at the slow and fast libraries with a 5% derate "
-             "(signoff run of signoff/gopmix.toml, logic and flow benches).", "",
+             "d_cosim against the Verilog-A model, which the bench fits from its own block runs at tt (the "
+             "extracted core and the other cells' schematics). The model's LO-rate ripple is fitted to a "
+             "transistor run of the mismatch seed with the largest ripple at tt, and the cases run from no ripple "
+             "to 1.5 times that seed's. A margin search then raises the ripple until a search first ends further "
+             "from zero than the vote's 1.4 mV dead band. The reset test runs cal_sar alone in Icarus. The stock "
+             "OpenROAD flow takes it, with the kit's clock-gate cell, to a routed layout in sg13g2_stdcell, timed "
+             "at the slow and fast libraries with a 5% derate (signoff run of signoff/gopmix.toml, logic and flow "
+             "benches).", "",
              "| Figure | Value |", "|---|---|",
              f"| Failed checks of the logic bench | {number(results.figure('logic.failures'))} |",
              f"| Unknown outputs after reset, and sequencer toggles after done | "
              f"{number(results.figure('logic.unknown_outputs'))} |",
-             f"| Tie band of the vote under the worst tt ripple | {number(results.figure('logic.tie_band_mv'))} mV |",
+             f"| Fitted load, IF capacitor and DAC step | {number(results.figure('logic.fit_r_load_kohm'))} kOhm, "
+             f"{number(results.figure('logic.fit_c_if_pf'))} pF, {number(results.figure('logic.fit_i_lsb_na'))} nA |",
+             f"| Ripple of mismatch seed {number(results.figure('logic.ripple_seed'))} on the transistors, and the "
+             f"fitted i_ripple | {number(results.figure('logic.seed_ripple_pp_mv'))} mV peak to peak, "
+             f"{number(results.figure('logic.fit_i_ripple_ua'))} uA |",
+             f"| Tie band of the vote under that ripple | {number(results.figure('logic.tie_band_mv'))} mV |",
+             f"| Ripple at which a search first leaves the 1.4 mV dead band, relative to the seed's "
+             f"(ripple_margin) | {number(results.figure('logic.ripple_margin'))} |",
              f"| Routing violations | {number(results.figure('flow.route_violations'))} |",
              f"| Worst setup slack | {number(results.figure('flow.setup_slack_ns'))} ns |",
              f"| Worst hold slack | {number(results.figure('flow.hold_slack_ns'))} ns |",

@@ -35,7 +35,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of the re
 | Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.11 nV/rtHz | met (extracted core) |
 | Supply current, typical corner (supply_current) | at most 36 uA | 18.55 uA |  |  | met (extracted core) |
 | Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 deg | 79.23 deg | 68.40 deg | met (schematic) |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.130 dB | 0.0021 dB | met (model against extracted core) |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.033 dB | 0.131 dB | 0.0012 dB | met (model against extracted core) |
 | Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | met (RTL in Icarus against the model at tt) |
 | Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | met (RTL alone in Icarus) |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | met (routed layout) |
@@ -43,6 +43,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of the re
 | Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 ns |  |  | met (routed layout) |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | met (schematic) |
 | Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | met (schematic) |
+| LO-rate ripple, in units of the worst tt seed's, at which a search first ends further from zero than the vote's 1.4 mV dead band (ripple_margin) | at least 1.5 | 6.73 |  |  | met (RTL in Icarus against the model at tt) |
 | Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | met (model against extracted core) |
 | Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 uA |  |  | stretch, met (extracted core) |
 | Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 uA |  |  | stretch, met (extracted core) |

@@ -56,7 +56,7 @@ Each row of the specification and the project's own rows, with the worst figure 
 | Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.11 nV/rtHz | extracted core | met |
 | Supply current, typical corner (supply_current) | at most 36 uA | 18.55 uA |  |  | extracted core | met |
 | Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 deg | 79.23 deg | 68.40 deg | schematic | met |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.130 dB | 0.0021 dB | model against extracted core | met |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.033 dB | 0.131 dB | 0.0012 dB | model against extracted core | met |
 | Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus against the model at tt | met |
 | Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL alone in Icarus | met |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | routed layout | met |
@@ -64,6 +64,7 @@ Each row of the specification and the project's own rows, with the worst figure 
 | Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 ns |  |  | routed layout | met |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | schematic | met |
 | Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | schematic | met |
+| LO-rate ripple, in units of the worst tt seed's, at which a search first ends further from zero than the vote's 1.4 mV dead band (ripple_margin) | at least 1.5 | 6.73 |  |  | RTL in Icarus against the model at tt | met |
 | Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | model against extracted core | met |
 | Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 uA |  |  | extracted core | stretch, met |
 | Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 uA |  |  | extracted core | stretch, met |
@@ -118,7 +119,7 @@ veriloga/gopmix.va describes the mixer with the input pair's degenerated transco
 |---|---|---|---|
 | Model conversion gain (dB) | 14.69 | 18.50 | 10.55 |
 | Transistor conversion gain, bias, extracted core, load, LO buffer (dB) | 14.72 | 18.63 | 10.55 |
-| Difference, magnitude (dB) | 0.032 | 0.130 | 0.0021 |
+| Difference, magnitude (dB) | 0.033 | 0.131 | 0.0012 |
 
 ![Model against transistors](figures/model_agreement.png)
 
@@ -126,8 +127,8 @@ Longer records use the model fitted at each corner:
 
 | Record | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Input 1 dB compression, differential peak (mV) | 50.75 | 35.88 | 65.03 | make model-records |
-| Input third-order intercept, differential peak (mV) | 147 | 106.6 | 181 | make model-records |
+| Input 1 dB compression, differential peak (mV) | 50.76 | 35.87 | 65.03 | make model-records |
+| Input third-order intercept, differential peak (mV) | 147 | 106.7 | 181.1 | make model-records |
 | Sum tone at 2.1 MHz against the IF tone, the largest spur (dBc) | -14.60 | -18 | -10.70 | make model-records |
 
 The model's LO and carrier feedthrough are not given, because the fitted model is balanced apart from its ripple. The feedthrough of the circuit with its layout and mismatch comes from the transistor runs, in the lo_rejection rows above.
@@ -138,19 +139,22 @@ The model's LO and carrier feedthrough are not given, because the fitted model i
 
 ## Calibration logic
 
-cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icarus under ngspice's d_cosim against the Verilog-A model at tt with the LO-rate ripple of the worst tt seed, and its reset test runs it alone in Icarus. The stock OpenROAD flow takes it, with the kit's clock-gate cell, to a routed layout in sg13g2_stdcell, timed at the slow and fast libraries with a 5% derate (signoff run of signoff/gopmix.toml, logic and flow benches).
+cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icarus under ngspice's d_cosim against the Verilog-A model, which the bench fits from its own block runs at tt (the extracted core and the other cells' schematics). The model's LO-rate ripple is fitted to a transistor run of the mismatch seed with the largest ripple at tt, and the cases run from no ripple to 1.5 times that seed's. A margin search then raises the ripple until a search first ends further from zero than the vote's 1.4 mV dead band. The reset test runs cal_sar alone in Icarus. The stock OpenROAD flow takes it, with the kit's clock-gate cell, to a routed layout in sg13g2_stdcell, timed at the slow and fast libraries with a 5% derate (signoff run of signoff/gopmix.toml, logic and flow benches).
 
 | Figure | Value |
 |---|---|
 | Failed checks of the logic bench | 0 |
 | Unknown outputs after reset, and sequencer toggles after done | 0 |
-| Tie band of the vote under the worst tt ripple | 0.192 mV |
+| Fitted load, IF capacitor and DAC step | 48.09 kOhm, 3.30 pF, 5.99 nA |
+| Ripple of mismatch seed 7 on the transistors, and the fitted i_ripple | 10.84 mV peak to peak, 0.207 uA |
+| Tie band of the vote under that ripple | 0.220 mV |
+| Ripple at which a search first leaves the 1.4 mV dead band, relative to the seed's (ripple_margin) | 6.73 |
 | Routing violations | 0 |
 | Worst setup slack | 17.10 ns |
 | Worst hold slack | 0.106 ns |
 | Power after done, typical library | 4.79 uW |
 
-The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.418 mV from zero (make model-calibration, 390 searches under the worst tt seed's ripple, cal_sar in Icarus against the model).
+The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.356 mV from zero (make model-calibration, 373 searches under the ripple of tt seed 7, cal_sar in Icarus against the model fitted at tt).
 
 ![Residual after calibration over the trim range, model](figures/calibration_residual.png)
 
