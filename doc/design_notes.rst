@@ -1715,7 +1715,7 @@ The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the marg
    * - reset test (``tests/cal_sar_reset.sv``)
      - no unknown output after en goes low with every input released from x, none of the 26 sequencer flip-flops toggles after done, and the gated clock stops
 
-The reset test excepts the watchdog's eight flops, which stay on the free clock. The whole bench takes 2 min 33 s on four threads, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 39 ngspice runs). With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
+The reset test excepts the watchdog's eight flops, which stay on the free clock. The whole bench takes 2 min 33 s on four threads alone and took 164 s in the CI run beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 39 ngspice runs). With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
 
 When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. This run saw 124 reversals, the longest 77 ps, all at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
@@ -1735,6 +1735,8 @@ On the repaired netlist (resized comparator, wire loads on every undrawn block, 
 In a fresh clone of the same revision with an empty HOME, ``make sim`` (logic library, Verilog-A model, drawn core and the mixer at tt on one thread, with nothing else running) took 6 min 52 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make test`` passed its 75 tests.
 
 A second ``bash .ci/run`` on a clean clone of the revision whose later commits change only documents, results and pending text took 3326 s on 8 cores with nothing else running. It gave SIGNOFF PASS for both configurations and did not compare the lock, because that clone had no lock beside it; ``signoff lock`` in the working copy gives LOCK PASS. ``make results`` from it reproduced ``doc/results/signoff.csv`` byte for byte.
+
+With the logic bench fitting its own model, the decks as files and a second fault against logic_bench, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3962 s on 8 cores and gave SIGNOFF PASS for both configurations (gopmix: spec 18 of 18 with ripple_margin at 6.73, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). The mixer's figures are those of the run before to the last digit, while its 63 runs took 300 to 533 s each (median 449 s) against 259 to 448 s before on the same mixer netlist. The mixer deck and its cells did not change, so the machine most likely ran slower; its load was not measured. The logic bench took 164 s of it. In a fresh clone of the revision with its results and an empty HOME, ``make test`` passed 94 tests in 24 s, ``make sim`` took 8 min 22 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make datasheet`` left no difference in git.
 
 Design failures
 ===============
