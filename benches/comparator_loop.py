@@ -3,14 +3,13 @@
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.ngspice import SimulationError, run  # noqa: E402
+from measure.ngspice import SimulationError, figures, run, signoff_environment  # noqa: E402
 from measure.spectrum import MeasurementError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "comparator_loop.sp"
@@ -136,8 +135,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    userinit = folder.parents[2] / "spice"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(userinit), PDK="ihp-sg13g2")
+    environment = signoff_environment(folder)
 
     try:
         (folder / "cells.spice").write_text(netlist)
@@ -150,7 +148,7 @@ def main():
         print(f"comparator_loop: {error}", file=sys.stderr)
         return 1
 
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+    found = figures(log)
     missing = [name for name in FIGURES if name not in found]
     for name in FIGURES + OPTIONAL:
         if name in found:

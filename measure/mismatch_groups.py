@@ -80,11 +80,10 @@ def variants(groups):
 
 def figures(log, names, bench):
     """The named figures that a run printed as "name = number"."""
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
     try:
-        return {name: float(found[name]) for name in names}
-    except KeyError as missing:
-        raise SystemExit(f"{bench}: a run printed no {missing.args[0]}") from None
+        return ngspice.printed(log, names)
+    except ngspice.SimulationError as error:
+        raise SystemExit(f"{bench}: {error}") from None
 
 
 def bench_run(groups, bench):

@@ -81,9 +81,14 @@ def deck_copy(source, folder, values, name=None):
     return deck
 
 
+def figures(log):
+    """Every figure a run printed as "name = number", as text."""
+    return dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+
+
 def printed(log, names):
     """The figures a run printed as "name = number"; a missing one is an error."""
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+    found = figures(log)
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"no value printed for {', '.join(missing)}")
