@@ -1689,7 +1689,7 @@ Logic bench and reset test
 
 Every case is a copy of ``benches/logic.sp`` in a folder of its own, with the fitted values and the case's stimulus set as ``.param`` lines (en as a pulse, the offset as a staircase that steps while en is low, the LO gated by three times), so each reruns by hand there. Icarus allows one instance per ngspice process, so a sweep chains its searches in one transient with en rising every 45 us. The offset is a source in series with the comparator's input. The ideal code replays the vote from the 16 ripple values that cal_sar samples, taken from a run at code 100000 at the same ripple: more than 8 keeps the bit, fewer clears it, and 8 ends the search at the trial code. Every search inside the trim range must end within the larger of the tie band and one LSB, because a kept bit leaves the residual on the positive side.
 
-The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels the 50 ns step of the sweep runs moves a sample near the band's edge by more than the 0.02 mV decision margin (1 such search of 73 at twice the ripple, none at the other levels, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
+The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple, none at the other levels, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
 
 .. list-table:: logic bench (``signoff sim signoff/gopmix.toml logic --corner tt``, RTL in Icarus against the model fitted at tt from the extracted core and the other cells' schematics)
    :header-rows: 1
