@@ -1736,7 +1736,7 @@ In a fresh clone of the same revision with an empty HOME, ``make sim`` (logic li
 
 A second ``bash .ci/run`` on a clean clone of the revision whose later commits change only documents, results and pending text took 3326 s on 8 cores with nothing else running. It gave SIGNOFF PASS for both configurations and did not compare the lock, because that clone had no lock beside it; ``signoff lock`` in the working copy gives LOCK PASS. ``make results`` from it reproduced ``doc/results/signoff.csv`` byte for byte.
 
-With the logic bench fitting its own model, the decks as files and a second fault against logic_bench, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3962 s on 8 cores and gave SIGNOFF PASS for both configurations (gopmix: spec 18 of 18 with ripple_margin at 6.73, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). The mixer's figures are those of the run before to the last digit, while its 63 runs took 300 to 533 s each (median 449 s) against 259 to 448 s before on the same mixer netlist. The mixer deck and its cells did not change, so the machine most likely ran slower; its load was not measured. The logic bench took 164 s of it. In a fresh clone of the revision with its results and an empty HOME, ``make test`` passed 94 tests in 24 s, ``make sim`` took 8 min 22 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make datasheet`` left no difference in git. A second ``bash .ci/run`` on a clean clone of the revision that adds these records took 3945 s under the same conditions, gave SIGNOFF PASS for both configurations with the lock compared, and ``measure.results`` from it reproduced ``doc/results/signoff.csv`` byte for byte.
+With the logic bench fitting its own model, the decks as files and a second fault against logic_bench, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3962 s on 8 cores and gave SIGNOFF PASS for both configurations (gopmix: spec 18 of 18 with ripple_margin at 6.73, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). The mixer's figures are those of the run before to the last digit, while its 63 runs took 300 to 533 s each (median 449 s) against 259 to 448 s before on the same mixer netlist. The mixer deck and its cells did not change, so the machine most likely ran slower; its load was not measured. The logic bench took 164 s of it. In a fresh clone of the revision with its results and an empty HOME, ``make test`` passed 94 tests in 24 s, ``make sim`` took 8 min 22 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make datasheet`` left no difference in git. A second ``bash .ci/run`` on a clean clone of the revision that adds these records took 3945 s under the same conditions, gave SIGNOFF PASS for both configurations with the lock compared, and ``measure.results`` from it reproduced ``doc/results/signoff.csv`` byte for byte. After one parser of printed figures replaced three in the benches, a third run on a clean clone took 3281 s, gave SIGNOFF PASS for both configurations with the lock compared, and again reproduced the results file byte for byte. In a fresh clone of that revision with an empty HOME, ``make test`` passed 94 tests and ``make sim`` took 6 min 35 s with the same tt figures.
 
 Design failures
 ===============
