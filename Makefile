@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/gopmix.toml
 
-.PHONY: all osdi venv test sim mc noise gmid sizes benches blocks-mc comparator-groups crossings plots layout layout-figure lu_b extract flow model model-records model-plots model-calibration results datasheet clean
+.PHONY: all osdi venv test sim mixer-counts mc noise gmid sizes benches blocks-mc comparator-groups crossings plots layout layout-figure lu_b extract flow model model-records model-plots model-calibration results datasheet clean
 
 all: cosim test
 
@@ -33,6 +33,12 @@ test: $(VENV)/installed
 
 sim: cosim layout $(OSDI) $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
+
+# one mixer run on one thread with ngspice's counts by phase and by event (measure/time_split.py)
+mixer-counts: cosim layout $(OSDI) $(VENV)/installed
+	rm -rf build/mixer-counts/$(CORNER)
+	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0 --out build/mixer-counts/$(CORNER)
+	$(PYTHON) -m measure.time_split build/mixer-counts/$(CORNER)/spec/mixer/$(CORNER)
 
 mc: cosim layout $(OSDI) $(VENV)/installed
 	$(WITH_VENV) signoff sim $(CONFIG) mixer --corner $(CORNER) --samples $(SEEDS)

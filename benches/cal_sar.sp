@@ -61,13 +61,13 @@ set num_threads=1
 save v(en) v(done) v(busy) v(code) v(strobe) v(residual) v(vdd)
 
 * positive offset
-tran 10n 48u
+tran 10n 42u
 let half = v(vdd)[0] / 2
 let last = length(v(code)) - 1
 meas tran en_rise_s when v(en)=$&half rise=1
 meas tran done_rise_s when v(done)=$&half rise=1
 let idle_from = done_rise_s + 0.5u
-meas tran strobe_idle_v max v(strobe) from=$&idle_from to=48u
+meas tran strobe_idle_v max v(strobe) from=$&idle_from to=42u
 let cal_time = (done_rise_s - en_rise_s) * 1e6
 let final = v(code)[last]
 let residual = abs(v(residual)[last]) * 1e3
@@ -80,7 +80,7 @@ echo "strobe_after_done_mv = $&strobe_idle_mv"
 * negative offset
 alterparam dc_offset=-9.0m
 reset
-tran 10n 48u
+tran 10n 42u
 let half = v(vdd)[0] / 2
 let last = length(v(code)) - 1
 meas tran neg_en_rise_s when v(en)=$&half rise=1
@@ -111,7 +111,7 @@ echo "tie_residual_mv = $&residual"
 alterparam dc_offset=6.8m
 alterparam lo_start=13.5u
 reset
-tran 10n 58u
+tran 10n 50u
 let half = v(vdd)[0] / 2
 let last = length(v(code)) - 1
 meas tran late_en_rise_s when v(en)=$&half rise=1
@@ -123,29 +123,41 @@ echo "late_cal_time_us = $&cal_time"
 echo "late_final_code = $&final"
 echo "late_residual_mv = $&residual"
 
-* lo stopping after done and resuming
+* lo lost during bit 5's votes, and back 6 us later: the search starts again
 alterparam lo_start=0
-alterparam lo_stop=46.75u
-alterparam lo_resume=52.75u
+alterparam lo_stop=12.75u
+alterparam lo_resume=18.75u
 reset
-tran 10n 97u
+tran 10n 62u
 let half = v(vdd)[0] / 2
 let last = length(v(code)) - 1
-meas tran stop_done_fall_s when v(done)=$&half fall=1
-meas tran stop_done_again_s when v(done)=$&half rise=2
-let busy_at = stop_done_fall_s + 1u
-meas tran busy_restart_v find v(busy) at=$&busy_at
-meas tran code_restart find v(code) at=$&busy_at
-let done_fall = (stop_done_fall_s - 46.75u) * 1e6
-let restart_busy = busy_restart_v gt half
-let recal_time = (stop_done_again_s - 52.75u) * 1e6
+meas tran lost_done_rise_s when v(done)=$&half rise=1
+let code_at = 18.5u
+meas tran lost_code_v find v(code) at=$&code_at
+meas tran lost_busy_v find v(busy) at=$&code_at
+let lost_busy = lost_busy_v gt half
+let recal_time = (lost_done_rise_s - 18.75u) * 1e6
 let final = v(code)[last]
 let residual = abs(v(residual)[last]) * 1e3
-echo "stop_done_fall_us = $&done_fall"
-echo "stop_busy = $&restart_busy"
-echo "stop_restart_code = $&code_restart"
-echo "stop_recal_time_us = $&recal_time"
-echo "stop_final_code = $&final"
-echo "stop_residual_mv = $&residual"
+echo "lost_code = $&lost_code_v"
+echo "lost_busy = $&lost_busy"
+echo "lost_recal_time_us = $&recal_time"
+echo "lost_final_code = $&final"
+echo "lost_residual_mv = $&residual"
+
+* lo lost after done, and back 6 us later: nothing changes
+alterparam lo_stop=40.75u
+alterparam lo_resume=46.75u
+reset
+tran 10n 52u
+let half = v(vdd)[0] / 2
+let last = length(v(code)) - 1
+meas tran after_done_rise_s when v(done)=$&half rise=1
+meas tran after_code_v find v(code) at=40.7u
+meas tran after_done_min_v min v(done) from=40u to=52u
+let after_done_held = after_done_min_v gt half
+let after_code_changes = abs(v(code)[last] - after_code_v)
+echo "after_done_held = $&after_done_held"
+echo "after_code_change = $&after_code_changes"
 .endc
 .end

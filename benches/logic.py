@@ -3,6 +3,7 @@
 import argparse
 import bisect
 import concurrent.futures
+import itertools
 import json
 import math
 import os
@@ -47,16 +48,23 @@ CODES = 64
 MID_CODE = 32
 MAJORITY = 8
 STROBES = 16
-SEARCH_CLOCKS = 224
-# first strobe after en: two synchroniser clocks, 30 of wait, 16 of settling
-FIRST_WINDOW = 48
-# done falls once the lo has stopped for 4 us, within the watchdog's count and synchroniser
+# The plan's sequence: a wait of 32 clocks from en (two of them releasing the
+# reset), then each bit settles for a count scaled to its trial step and
+# strobes up to 16 times, ending once 9 decisions agree; done rises on the
+# clock after the last strobe.
+WAIT_CLOCKS = 32
+SETTLE_CLOCKS = (4, 16, 13, 11, 8, 6)
+SEARCH_CLOCKS = WAIT_CLOCKS + sum(SETTLE_CLOCKS) + len(SETTLE_CLOCKS) * STROBES
+FIRST_WINDOW = WAIT_CLOCKS + SETTLE_CLOCKS[0]
+# calibration_time, from en to done, with the lo starting late
+CAL_TIME_LIMIT = 50e-6
+# a search starts again once the lo has stopped for 4 us, within the watchdog's count and synchroniser
 LO_LOST_S = 4e-6
 
 # en rises every SLOT, a whole number of clock and lo periods, so every
 # search of a sweep sees the mixer bench's phases
-SLOT = 45e-6
-EN_HIGH = 44e-6
+SLOT = 39e-6
+EN_HIGH = 38e-6
 FIRST_EN = 4e-6
 NEVER = 1.0
 
@@ -66,6 +74,8 @@ LATE_OFFSET = 6e-3
 
 # a sampled residual this close to zero can be read either way
 DECISION_MARGIN = 0.02e-3
+# a decision that changes this close to its falling clock edge can be read either way
+READ_WINDOW = 0.5e-9
 
 # An Icarus image that did not load leaves the run without logic. When ngspice
 # rejects a step after Icarus has advanced, the shim reports a time reversal and
@@ -227,6 +237,43 @@ def strobe_bursts(trace, start, stop):
     return bursts
 
 
+def vote_lengths(trace, start, bursts):
+    """For each window: its length, the lengths that the vote rule allows on the decisions read, and the reads.
+
+    A decision that changes within READ_WINDOW of its falling clock edge can be
+    read either way (at an LO edge that meets a falling clock edge, the ripple's
+    peak can put it there), so both readings are allowed.
+    """
+    base = bisect.bisect_right(trace.clock_falls, start)
+    lengths = []
+    for burst in bursts:
+        # a strobe in clock i is read on the falling edge that ends that clock
+        reads = []
+        for index in burst:
+            if base + index >= len(trace.clock_falls):
+                reads.append("x")
+                continue
+            fall = trace.clock_falls[base + index]
+            before = trace.value("decision_d", fall - READ_WINDOW)
+            after = trace.value("decision_d", fall + READ_WINDOW)
+            reads.append(before if before == after else "?")
+        allowed = set()
+        for choice in itertools.product("01", repeat=reads.count("?")):
+            picks = iter(choice)
+            ones = zeros = 0
+            length = STROBES
+            for count, read in enumerate(reads, start=1):
+                read = next(picks) if read == "?" else read
+                ones += read == "1"
+                zeros += read == "0"
+                if max(ones, zeros) > MAJORITY:
+                    length = count
+                    break
+            allowed.add(length)
+        lengths.append((len(burst), sorted(allowed), "".join(reads)))
+    return lengths
+
+
 def check_search(checks, trace, label, start, stop, model, offset, first_window=None):
     """One search from start (en or the restart) until stop: returns the final code and done's time."""
     done_rises = trace.rises("done_d", start, stop)
@@ -242,14 +289,18 @@ def check_search(checks, trace, label, start, stop, model, offset, first_window=
     checks.check(not trace.code_changes(done + 1e-9, stop), f"{label}: code changed after done")
     checks.check(trace.value("busy_d", done + 1e-9) == "0", f"{label}: busy high after done")
 
-    # strobes in 16-clock windows, 16 clocks apart, done on the clock after the last
+    # strobes in windows of 9 to 16 clocks, each after its bit's settling, done on the clock after the last
     bursts = strobe_bursts(trace, start, stop)
-    windows_ok = bool(bursts) and all(len(burst) == STROBES for burst in bursts)
-    windows_ok &= all(later[0] - earlier[0] == 2 * STROBES for earlier, later in zip(bursts, bursts[1:]))
+    windows_ok = bool(bursts) and all(MAJORITY + 1 <= len(burst) <= STROBES for burst in bursts)
+    windows_ok &= all(later[0] - earlier[-1] - 1 == settle
+                      for earlier, later, settle in zip(bursts, bursts[1:], SETTLE_CLOCKS[1:]))
     windows_ok &= len(bursts) <= 6 and bursts[-1][-1] + 1 == clocks
     if first_window is not None:
         windows_ok &= bursts[0][0] == first_window
     checks.check(windows_ok, f"{label}: strobes outside the decision windows {[(b[0], len(b)) for b in bursts]}")
+    # a window ends at its 16th decision, or at the first that makes 9 agree
+    for length, allowed, reads in vote_lengths(trace, start, bursts):
+        checks.check(length in allowed, f"{label}: a vote of {length} strobes, not {allowed}, on decisions {reads}")
     checks.check(not trace.rises("strobe_d", done, stop), f"{label}: strobe after done")
 
     # a search that stops early has tied, at a trial code within the tie band
@@ -561,16 +612,22 @@ def plot(path, records, model, ripple_pp):
     figure.savefig(path)
 
 
+# the lo stops in the low half of its period and runs again 6 us later,
+# once during bit 5's votes and once after done
+LOST_SEARCHING = (11.75e-6, 17.75e-6)
+LOST_DONE = (41.75e-6, 47.75e-6)
+
+
 def lo_cases():
-    lo_stop, lo_resume = 48.75e-6, 54.75e-6
     return [
         single("no_lo", 1, 100e-6, 6.8e-3, lo_start=NEVER, lo_stop=2 * NEVER, lo_resume=3 * NEVER),
-        single("late_lo", 1, 70e-6, LATE_OFFSET, lo_start=FIRST_EN + LATE_LO_S - 0.25e-6),
-        single("lost_lo", 1, 104e-6, -9e-3, lo_stop=lo_stop, lo_resume=lo_resume),
+        single("late_lo", 1, 60e-6, LATE_OFFSET, lo_start=FIRST_EN + LATE_LO_S - 0.25e-6),
+        single("lost_lo_searching", 1, 70e-6, -9e-3, lo_stop=LOST_SEARCHING[0], lo_resume=LOST_SEARCHING[1]),
+        single("lost_lo_done", 1, 56e-6, -9e-3, lo_stop=LOST_DONE[0], lo_resume=LOST_DONE[1]),
     ]
 
 
-def judge_lo_cases(checks, traces, model):
+def judge_lo_cases(checks, traces, model, figures):
     # no lo: en high from 4 us, done low to the end
     trace = traces["no_lo"]
     if trace is not None:
@@ -580,28 +637,34 @@ def judge_lo_cases(checks, traces, model):
         checks.check(not trace.rises("strobe_d"), "no lo: strobe ran")
         checks.check(trace.value("busy_d", trace.end) == "1", "no lo: busy low")
 
-    # lo starting 10 us after en
+    # lo starting 10 us after en: the wait's clocks run on, and done within calibration_time
     trace = traces["late_lo"]
     if trace is not None:
         final, timing = check_search(checks, trace, "late lo", FIRST_EN, trace.end, model, LATE_OFFSET)
         if timing is not None:
-            checks.notes.append(f"late lo: done {(timing[0] - FIRST_EN - LATE_LO_S) * 1e6:.3f} us after the lo started")
+            late = timing[0] - FIRST_EN
+            figures["late_lo_cal_time_us"] = late * 1e6
+            checks.notes.append(f"late lo: done {(late - LATE_LO_S) * 1e6:.3f} us after the lo started")
+            checks.check(late <= CAL_TIME_LIMIT, f"late lo: done {late * 1e6:.3f} us after en")
 
-    # lo stopping after done for 6 us, then back
-    trace = traces["lost_lo"]
+    # lo lost during the search: the search stops, the code goes back to
+    # 100000, and a whole search runs once the lo is back
+    trace = traces["lost_lo_searching"]
     if trace is not None:
-        lo_stop, lo_resume = 48.75e-6, 54.75e-6
-        check_search(checks, trace, "lost lo, first search", FIRST_EN, lo_stop, model, -9e-3, FIRST_WINDOW)
-        falls = trace.falls("done_d", lo_stop)
+        lo_stop, lo_resume = LOST_SEARCHING
         last_edge = max(time for time, _ in trace.changes["lo_d"] if time < lo_stop + 1e-6)
-        if checks.check(len(falls) == 1, f"lost lo: done fell {len(falls)} times, not once"):
-            late = falls[0] - last_edge
-            checks.notes.append(f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
-            checks.check(LO_LOST_S <= late <= LO_LOST_S + 7 * CLOCK_PERIOD,
-                         f"lost lo: done fell {late * 1e6:.3f} us after the last lo edge")
-            checks.check(trace.code(falls[0] + CLOCK_PERIOD) == MID_CODE, "lost lo: code not back at 100000")
-            checks.check(not trace.rises("done_d", falls[0], lo_resume), "lost lo: done rose without the lo")
-            check_search(checks, trace, "lost lo, second search", falls[0], trace.end, model, -9e-3)
+        restarted = last_edge + LO_LOST_S + 7 * CLOCK_PERIOD
+        checks.check(not trace.rises("done_d", FIRST_EN, lo_resume), "lost lo during the search: done rose")
+        checks.check(trace.code(restarted) == MID_CODE, "lost lo during the search: code not back at 100000")
+        checks.check(not trace.rises("strobe_d", restarted, lo_resume), "lost lo during the search: strobe without the lo")
+        checks.check(trace.value("busy_d", lo_resume) == "1", "lost lo during the search: busy low")
+        check_search(checks, trace, "lost lo during the search, second search", restarted, trace.end, model, -9e-3)
+
+    # lo lost after done: nothing changes
+    trace = traces["lost_lo_done"]
+    if trace is not None:
+        check_search(checks, trace, "lost lo after done", FIRST_EN, trace.end, model, -9e-3, FIRST_WINDOW)
+        checks.check(not trace.falls("done_d", FIRST_EN), "lost lo after done: done fell")
 
 
 def print_figures(checks, figures, verbose, unknown_outputs):
@@ -670,7 +733,7 @@ def main(argv=None):
         figures.update(ripple_pp_mv=seed.ripple_pp * 1e3, tie_band_mv=seed.model.tie_band * 1e3,
                        lsb_mv=abs(fitted.lsb) * 1e3)
         if extra:
-            judge_lo_cases(checks, traces, seed.model)
+            judge_lo_cases(checks, traces, seed.model, figures)
     for level in levels:
         if judged[level].model is not None and judged[level].records:
             checks.notes.append(f"x{level:g}: ripple {judged[level].ripple_pp * 1e3:.3f} mV peak to peak, tie band "

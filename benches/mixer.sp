@@ -4,10 +4,10 @@ Gopmix whole mixer: calibration, then downconversion of the sensor carrier
 * bench timing, shared with the measurement script
 .param t_en=4u
 .param t_untrimmed=7u
-.param t_trimmed=47.5u
-.param t_carrier=50.5u
-.param t_window=54.5u
-.param t_stop=64.5u
+.param t_trimmed=39.5u
+.param t_carrier=42.5u
+.param t_window=46.5u
+.param t_stop=56.5u
 
 * supply
 vdd vdd 0 {vdd}

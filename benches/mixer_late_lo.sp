@@ -2,16 +2,17 @@ Gopmix whole mixer with the LO starting 10 us after enable
 .include cells/gopmix.spice
 
 * bench timing, shared with the measurement script
-* The watchdog holds the search in reset until the LO runs, and the 30-clock
-* wait then starts again, so done comes near 56.2 us. The untrimmed window
-* opens 4 us after the LO starts, while the code is still 100000.
+* The wait counts its 32 clocks from en and 4 LO periods from the LO's start
+* side by side, so the search starts about 3.5 us after the LO and done comes
+* near 46.6 us. The untrimmed window opens 1 us after the LO starts, while the
+* code is still 100000, and ends before the first strobe near 18.2 us.
 .param t_en=4u
 .param t_lo=14u
-.param t_untrimmed=18u
-.param t_trimmed=58u
-.param t_carrier=61u
-.param t_window=65u
-.param t_stop=75u
+.param t_untrimmed=15u
+.param t_trimmed=47.5u
+.param t_carrier=50.5u
+.param t_window=54.5u
+.param t_stop=64.5u
 
 * supply
 vdd vdd 0 {vdd}

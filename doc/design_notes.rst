@@ -467,7 +467,7 @@ cal_sar runs the offset search. It is written in SystemVerilog (``rtl/cal_sar.sv
      - the trial or final code, to the DAC's t5 to t0
    * - strobe
      - output
-     - the high phase of the gated clock in the second half of each bit's window
+     - the high phase of the gated clock in the 16 clocks of each bit's votes, after its settling
    * - busy
      - output
      - en and not done, which switches the comparator's preamplifier on
@@ -475,7 +475,7 @@ cal_sar runs the offset search. It is written in SystemVerilog (``rtl/cal_sar.sv
      - output
      - set when the search ends
 
-.. list-table:: cal_sar registers (26 on the gated clock, 8 on the free clock)
+.. list-table:: cal_sar registers (34, all on the gated clock)
    :header-rows: 1
    :widths: 18 7 20 55
 
@@ -498,11 +498,11 @@ cal_sar runs the offset search. It is written in SystemVerilog (``rtl/cal_sar.sv
    * - state.step
      - 5
      - gated
-     - clocks within the wait (0 to 29) or within a bit (0 to 31)
+     - clocks within the wait (0 to 29), or within a bit: from the bit's settling start (12, 0, 3, 5, 8 and 10 for bits 5 to 0) to 15 settling, then 16 to 31 voting
    * - state.lo_rises
      - 3
      - gated
-     - LO rising edges seen during the wait, counted up to 4
+     - LO rising edges seen during the wait, counted up to 4 beside the clocks and cleared while the LO is lost
    * - state.bit_index
      - 3
      - gated
@@ -517,16 +517,16 @@ cal_sar runs the offset search. It is written in SystemVerilog (``rtl/cal_sar.sv
      - decisions of 1 so far in this bit's window
    * - lo_meta, lo_sync, lo_prev
      - 3
-     - free, reset high by run
+     - gated, reset high by run
      - LO synchroniser and edge detector, reset high so that an LO already high at release gives no false rising edge
    * - lo_timer
      - 5
-     - free, cleared by run
+     - gated, cleared by run
      - clocks since the last LO edge, lo_lost at 22
 
-The state fields are one packed struct with a single idle value (not searching, not done, step 0, no LO rises, bit 5 on trial, code 100000, no votes), which both the reset and the restart after a lost LO load. The clock gate is enabled while done is low or the LO is lost, so after done only the watchdog's eight flops and the gate's clock pin see the free clock.
+The state fields are one packed struct with a single idle value (not searching, not done, step 0, no LO rises, bit 5 on trial, code 100000, no votes), which both the reset and the restart after an LO lost during the search load. An LO lost during the wait clears only the count of its rising edges, so the count of clocks goes on. The clock gate is enabled while done is low, so after done no flop is clocked, the watchdog's included, and only the gate's clock pin sees the free clock: the code holds whether the LO runs or not.
 
-``benches/cal_sar.sp`` runs the co-simulated logic with a behavioural comparator and DAC and kit buffers as transistors. It prints cal_time_us, final_code, residual_mv and strobe_after_done_mv for a positive offset, and the same figures prefixed neg\_, tie\_ and late\_ for a negative offset, a tie on the first bit and an LO that starts late. For an LO that stops after done it prints stop_done_fall_us, stop_busy, stop_restart_code and stop_recal_time_us. ``benches/logic.py`` (bench logic) runs the RTL in Icarus against the Verilog-A model and runs the reset test ``tests/cal_sar_reset.sv``, and ``flow/flow.py`` (bench flow) runs the stock flow. Both have their own records.
+``benches/cal_sar.sp`` runs the co-simulated logic with a behavioural comparator and DAC and kit buffers as transistors. It prints cal_time_us, final_code, residual_mv and strobe_after_done_mv for a positive offset, and the same figures prefixed neg\_, tie\_ and late\_ for a negative offset, a tie on the first bit and an LO that starts 10 us after en. For an LO lost during bit 4's votes and back 6 us later it prints lost_code and lost_busy (code and busy while it is away), lost_recal_time_us (from its return to done), lost_final_code and lost_residual_mv; for an LO lost after done, after_done_held and after_code_change. ``benches/logic.py`` (bench logic) runs the RTL in Icarus against the Verilog-A model and runs the reset test ``tests/cal_sar_reset.sv``, and ``flow/flow.py`` (bench flow) runs the stock flow. Both have their own records.
 
 gopmix top level
 ----------------
@@ -596,7 +596,7 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
 Calibration sequence
 ====================
 
-The search runs once after en rises. It waits for the LO and the IF to settle, then tries each bit from 5 down to 0 with 16 strobes, and keeps a bit when more than half of its decisions are 1. Every length below counts falling edges of clk (187.5 ns each).
+The search runs once after en rises. It waits for the preamplifier, the LO and the IF to settle, then tries each bit from 5 down to 0: the IF settles for a count of clocks scaled to the bit's trial step, and up to 16 strobes vote. A bit is kept when more than half of its 16 decisions are 1, and its vote ends as soon as 9 decisions agree, because the other 7 can then change neither the bit nor a tie. Every length below counts falling edges of clk (187.5 ns each).
 
 .. list-table:: cal_sar sequencer, from ``rtl/cal_sar.sv``
    :header-rows: 1
@@ -615,27 +615,31 @@ The search runs once after en rises. It waits for the LO and the IF to settle, t
      - 2
      - run is set
    * - Wait
-     - busy is high, so the preamplifier settles. step counts 0 to 29 and LO rising edges are counted up to 4. No strobe.
+     - busy is high, so the preamplifier settles. step counts 0 to 29, and beside it LO rising edges are counted up to 4. An LO missing for 22 clocks clears the count of its edges, not the count of clocks. No strobe.
      - 30, or until the fourth LO rise
      - step is 29 and four LO rises have been seen
    * - Bit trial, bits 5 to 0
-     - The trial code is the kept bits with the bit on trial set. Steps 0 to 15 let the IF settle. Steps 16 to 31 each carry one strobe, and every decision of 1 adds a vote.
-     - 32 per bit
-     - step 31. With more than 8 votes the bit is kept, and with fewer it is cleared. The next bit is set on trial, or done is set after bit 0.
+     - The trial code is the kept bits with the bit on trial set. step starts at the bit's settling start and counts to 15 while the IF settles. Steps 16 to 31 each carry one strobe, and every decision of 1 adds a vote.
+     - 4, 16, 13, 11, 8 and 6 of settling, then 9 to 16 of votes
+     - 9 decisions of 1 or 9 of 0, or step 31. With more than 8 votes the bit is kept, and with fewer it is cleared. The next bit is set on trial, or done is set after bit 0.
    * - Tie
      - At step 31 the votes are exactly 8 of 16. The search ends on the trial code as it stands.
      - 0
      - done is set at once
    * - Done
-     - done is high and busy low, the code holds, and the gated clock stops. The watchdog keeps running on the free clock.
-     - until the LO is lost or en falls
-     - lo_lost, or en low
+     - done is high and busy low, the code holds, and the gated clock stops with every flop, the watchdog's included. An LO lost or found changes nothing.
+     - until en falls
+     - en low
    * - LO lost
-     - From any state after release, 22 free clocks (4.125 us) without an LO edge load the idle value, and hold it while the LO is missing. done falls and busy rises.
+     - During the search, 22 clocks (4.125 us) without an LO edge load the idle value, and hold it while the LO is missing. busy stays high.
      - while the LO is missing
-     - an LO edge clears lo_timer, and the wait starts again from step 0
+     - the wait starts again from step 0 and needs four new LO rises
 
-A search without a tie takes 2 + 30 + 6 x 32 = 224 falling clocks from en, 42.0 us, and its first strobe falls in clock 48. A tie on bit k ends it after 32 + 32 (6 - k) clocks, 12.0 us for a tie on the first bit. The logic bench counts the same 224 clocks and strobe windows. In the mixer bench the first falling edge comes 62.5 ns after en, so done rises 41.88 us after en.
+The settling of each bit follows from the IF time constant at ss, about 0.69 us with the wcs load. The trial step of bit k is 2^k LSB (bit 4's trial moves the code by 16 LSB either way), and the step has settled to half an LSB after (k + 1) ln 2 time constants; 0.7 more is the margin. That gives 2.87, 2.40, 1.92, 1.44 and 0.96 us for bits 4 to 0, and the counts give 3.00, 2.44, 2.06, 1.50 and 1.13 us. Bit 5 has no trial step of its own, since the code holds 100000 from en, so its 4 clocks only separate the wait from the first strobe. The first circuit gave every bit 16 clocks (3 us).
+
+A search without a tie takes at most 2 + 30 + 58 + 6 x 16 = 186 falling clocks from en, 34.9 us, and at least 2 + 30 + 58 + 6 x 9 = 144 (27.0 us), when every bit's first 9 decisions agree; its first strobe falls in clock 36. With the LO running at en the wait ends on its clocks (6 us); with an LO that starts up to 10 us after en, it ends on the LO's fourth rise plus the synchroniser, and the search then takes at most 154 clocks (28.9 us), so done rises at most about 42.5 us after en. A tie ends the search at the end of its bit. The logic bench counts the same clocks and strobe windows. In the mixer bench the first falling edge comes 62.5 ns after en, so done rises at most 34.75 us after en.
+
+Ending a vote at 9 is a change from the plan, which gives every bit 16 strobes. The bit and the tie rule come out as from 16 decisions: 9 of one kind leave at most 7 of the other, so the count can neither cross 8 the other way nor end at 8. Far from the trip point, where the ripple does not reach the threshold, every decision agrees and the vote ends after 9 strobes; near it, the ripple dithers the decisions and the vote runs longer. The strobes are the costliest events of the mixer run (see the run time), and the comparator and its kicks rest for the strobes saved. The logic bench reads the decisions that cal_sar took at each falling clock edge and checks that every window ends where this rule ends it.
 
 Records
 =======
@@ -770,7 +774,7 @@ A set bit raises the current into ifn at every corner, as the search's sign conv
 
 The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns.
 
-The LO watchdog keeps eight flip-flops and the clock gate's clock pin on the free clock after done. From the kit's typical Liberty this is estimated at about 1.4 uA, over the 0.5 uA line of the budget and well inside the 36 uA limit. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it.
+After done only the clock gate's clock pin sees the free clock; the LO watchdog runs on the gated clock. The first circuit kept the watchdog's eight flip-flops on the free clock, estimated from the kit's typical Liberty at about 1.4 uA and reported by the stock flow at 3.99 uA. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it, and the logic's current after done comes from the flow bench.
 
 Block benches at the core's operating point
 -------------------------------------------
@@ -1412,7 +1416,7 @@ Every row holds at every crossing on the repaired netlist. The gain moved by at 
 
 Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en. On the repaired netlist (resized comparator, wire loads on every undrawn block) the late LO at ss (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 6.1 min of one thread) gave 18.622 dB, 85.8 dB of LO rejection, 0.525 mV before and 0.116 mV after calibration, 17.14 uA, and done 52.19 us after en.
 
-With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. 
+With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. With the reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its step, votes that end at 9 agreeing decisions), the same run (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 5.6 min of one thread beside three other runs) gave 18.622 dB, 85.7 dB of LO rejection, 0.514 mV before and 0.116 mV after calibration, 17.14 uA, and done 34.75 us after en, 24.75 us after the LO starts.
 
 The block benches ran at the same four crossings on the schematic, at nominal matching, with the comparator without memory (``make crossings``, the blocks step). Each block bench takes its IF common mode and load resistance from the supply, so at 1.08 V every crossing uses the ss values (0.79 V and 69.9 kOhm). The trim DAC's step in mV therefore reads high at the fast crossings, and its current steps are the figures to compare.
 
@@ -1687,7 +1691,7 @@ Logic bench and reset test
 - ``benches/model_blocks.sp``, the model bench's block deck, gives r_load, c_if, i_lsb, the DAC's sign and the other parameters through the same fit as the model bench. A DAC whose bits move their current in different directions stops the fit, and the bench counts it as a failure.
 - ``benches/model_mixer.sp`` runs the transistors of mismatch seed 7 (the kit's mismatch sections and ``seed=7`` in place of the nominal header, carrier muted) beside the model with i_ripple at 1 uA. The transistors' differential output over 10 to 20 us, less its mean, is fitted by least squares to the model's unit ripple, and the scale is the model's i_ripple. Seed 7 has the largest ripple of seeds 1 to 20 of this deck at tt (10.84 mV peak to peak, the others 0.2 to 7.9 mV, a scan of the same deck by hand), and the fit leaves 3% of the ripple's rms.
 
-Every case is a copy of ``benches/logic.sp`` in a folder of its own, with the fitted values and the case's stimulus set as ``.param`` lines (en as a pulse, the offset as a staircase that steps while en is low, the LO gated by three times), so each reruns by hand there. Icarus allows one instance per ngspice process, so a sweep chains its searches in one transient with en rising every 45 us. The offset is a source in series with the comparator's input. The ideal code replays the vote from the 16 ripple values that cal_sar samples, taken from a run at code 100000 at the same ripple: more than 8 keeps the bit, fewer clears it, and 8 ends the search at the trial code. Every search inside the trim range must end within the larger of the tie band and one LSB, because a kept bit leaves the residual on the positive side.
+Every case is a copy of ``benches/logic.sp`` in a folder of its own, with the fitted values and the case's stimulus set as ``.param`` lines (en as a pulse, the offset as a staircase that steps while en is low, the LO gated by three times), so each reruns by hand there. Icarus allows one instance per ngspice process, so a sweep chains its searches in one transient with en rising every 39 us (39 LO and 208 clock periods). The offset is a source in series with the comparator's input. The ideal code replays the vote from the 16 ripple values that cal_sar samples, taken from a run at code 100000 at the same ripple: more than 8 keeps the bit, fewer clears it, and 8 ends the search at the trial code. Every search inside the trim range must end within the larger of the tie band and one LSB, because a kept bit leaves the residual on the positive side.
 
 The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple, none at the other levels, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
 
@@ -1699,23 +1703,25 @@ The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the marg
    * - fitted model
      - r_load 48.09 kOhm, c_if 3.300 pF, i_lsb 5.989 nA with a set bit into ifn, i_ripple 0.207 uA (seed 7, 10.84 mV peak to peak on the transistors, 10.75 mV on the model)
    * - offsets from -18.6 to +18.6 mV in 0.55 mV steps and five ties (73 searches), at each of the four ripple levels
-     - every final code is the ideal one. Worst residual 0.576 mV (one LSB) with no ripple, then 0.468, 0.341 and 0.313 mV at 0.5, 1 and 1.5 times the seed's ripple, with tie bands of 0.110, 0.220 and 0.331 mV and 17, 30 and 41 searches ending on a tie
+     - every final code is the ideal one. Worst residual 0.576 mV (one LSB) with no ripple, then 0.466, 0.341 and 0.319 mV at 0.5, 1 and 1.5 times the seed's ripple, with tie bands of 0.110, 0.220 and 0.331 mV and 17, 30 and 42 searches ending on a tie
    * - enable to done
-     - 224 falling clocks after en, synchroniser included, or fewer on a tie
+     - at most 186 falling clocks after en (34.75 us), synchroniser included; the longest search of the sweeps took 176
    * - strobes
-     - 16-clock windows 32 clocks apart, the first at clock 48, none after done, code stable and busy low after done
+     - windows of 9 to 16 strobes after 4, 16, 13, 11, 8 and 6 clocks of settling, the first at clock 36, each ending where the vote rule ends it on the decisions that cal_sar read, none after done, code stable and busy low after done
    * - no LO
      - done low for 96 us after en, no strobe
    * - LO 10 us late, offset 6.0 mV
-     - done 52.0 us after en (42.0 us after the LO starts), ideal code
-   * - LO lost 6 us after done
-     - done falls 4.69 us after the last LO edge with the code back at 100000, and the search ends at the same code once the LO returns
+     - done 39.81 us after en (29.81 us after the LO starts, 213 clocks), ideal code; late_lo_cal_time_us (row, at most 50 us)
+   * - LO lost 1 us into bit 5's votes, back 6 us later
+     - done stays low and busy high, the code is back at 100000 4.1 us after the last LO edge, no strobe until the LO returns, and the search run again ends on the ideal code 30.38 us after the restart
+   * - LO lost 6.6 us after done, back 6 us later
+     - done stays high and the code and strobe do not move
    * - ripple_margin (row, at least 1.5)
      - 6.73: at 6.17 times the seed's ripple the worst search ends 1.31 mV from zero, at 6.73 times 1.44 mV (tie band 1.48 mV)
    * - reset test (``tests/cal_sar_reset.sv``)
-     - no unknown output after en goes low with every input released from x, none of the 26 sequencer flip-flops toggles after done, and the gated clock stops
+     - no unknown output after en goes low with every input released from x, none of the 34 flip-flops (sequencer and LO watchdog) toggles after done, and the gated clock stops
 
-The reset test excepts the watchdog's eight flops, which stay on the free clock. The whole bench takes 2 min 33 s on four threads alone and took 164 s in the CI run beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 39 ngspice runs). With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
+The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
 
 When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. This run saw 124 reversals, the longest 77 ps, all at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
@@ -1725,6 +1731,70 @@ The sequencer's registers are one packed struct with a single idle value, which 
 
 Run time
 --------
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+``make mixer-counts CORNER=ss`` runs the mixer bench once through signoff and then ``measure/time_split.py`` on its run folder. The script writes a copy of the run's deck (``counts.sp``, which reruns by hand there) that stops every 0.25 us, prints ngspice's own counts (``rusage``) and resumes, and that writes the clock, the LO, the strobe and the decision at every accepted point. The counts between stops are summed over the phases that the run's own waveforms mark: before en, the plan's 32-clock wait from en, each bit's window from the end of the one before to the falling clock edge after its last strobe, and after done. Every accepted point is also given to the last edge within 12 ns before it. The stops do not move the steps: the counted run of the first sequence took 74,824 accepted points, and the plain run 74,737.
+
+.. list-table:: one mixer run at ss, extracted core, nominal matching, one thread: ngspice's counts by phase (``make mixer-counts CORNER=ss``)
+   :header-rows: 1
+
+   * - Phase
+     - First sequence: accepted / rejected / iterations
+     - Reshaped calibration (attempt 1)
+     - Votes that end at 9 (attempt 3, kept)
+   * - before en (0 to 4 us)
+     - 3,055 / 485 / 8,972
+     - 3,055 / 485 / 8,972
+     - 3,055 / 485 / 8,972
+   * - wait (32 clocks)
+     - 4,610 / 713 / 13,917
+     - 4,610 / 713 / 13,917
+     - 4,610 / 713 / 13,917
+   * - bit 5
+     - 8,798 / 2,499 / 34,385 (16 clocks of settling)
+     - 7,146 / 2,252 / 29,630
+     - 4,083 / 1,260 / 16,731
+   * - bits 4 to 0
+     - 44,404 / 12,977 / 175,422
+     - 40,475 / 12,448 / 164,200
+     - 26,337 / 7,531 / 102,803
+   * - after done
+     - 13,957 / 2,146 / 43,013 (from 45.88 us)
+     - 13,459 / 2,069 / 41,596 (from 38.75 us)
+     - 19,285 / 2,938 / 58,400 (from 30.88 us)
+   * - whole run (56.5 us, 64.5 us for the first)
+     - 74,824 / 18,820 / 275,709
+     - 68,745 / 17,967 / 258,315
+     - 57,370 / 12,929 / 200,823
+   * - analysis time, beside other runs
+     - 343.7 s
+     - 332.0 s
+     - 241.7 s
+
+The first sequence's run used a Verilator library built from the RTL before the reshaping, in a copy of an ss run folder. 91% of the analysis time is the loading of the device equations (316 of 344 s in the first run), so the time follows the iterations: about 1.2 ms an iteration for 251 MOS devices on this machine with other runs beside it.
+
+By event, the accepted points within 12 ns after each edge are the same in all three runs:
+
+- A clock edge that changes no state (before en, in the wait and the settling, after done) takes 19 points on its rise and 22 to 24 on its fall. The bench's pulse has a breakpoint at each end of its 2 ns ramp. At each, ngspice cuts the step, and the corner of the ramp excites the 50 ps time constant of the 1 kOhm source with the clock pin's 50 fF of wire, so the truncation error asks for steps of 1 to 2 ps (a dump of the accepted steps shows 2, 4, 8 and 15 ps after each corner of a quiet clock edge). The step then grows by at most twice a point back to the 5 ns limit, about a dozen points a corner. The clock goes only to the logic's input bridge, so these points are the price of the edge itself at reltol=1e-4, not of the circuit behind it.
+- An LO edge takes 81 to 88 points. It has the same two corners, and between them the LO buffer's chain of near-minimum inverters, with its 1 fF inner nodes, switches while the input ramps and holds the step at 10 to 30 ps for about 2.5 ns. With the buffer replaced by ideal complementary sources in a run to 14 us (a run to learn from, not kept), the iterations before en fell by 12% and in the wait by 16%.
+- A strobe takes about 195 points after its rise and 45 after its fall, with 4 iterations a point where a quiet edge takes 3. After the rise come the clock's own corners, the output bridge's 1 ns ramp into the strobe's kit buffer, the StrongARM's integration and regeneration (3 to 4.5 ns at ss), the self-timed stop (undecided, stop, halt, evaluate) and the precharge, each on nodes of 1 to 2 fF that switch in tens of ps; after the fall the arming chain. With the strobe kept from the comparator (the strobe line and its buffer still switching, a run to 22 us to learn from), a strobe window cost 4,400 iterations per us against 9,100, and a quiet one 2,200. So the comparator's own decision takes about half of a strobe's cost, the strobe's path through the bridge and buffer about a quarter, and the clock and the LO the rest.
+- Between edges the run keeps about 370 points per us, twice the 5 ns limit's 200, because the regrowth after an edge runs on past 12 ns.
+
+The pending list and these notes had put the rise of the run's time on the comparator's slower decisions after its resizing. The review's counts give 9% more points and 14% more time for the resizing, and the split above gives the comparator's decisions about a third of the whole run; the rest is the clock's, the LO's and the strobe path's edges, whose cost does not follow the comparator's size. The run was over its 2 min before the resizing.
+
+Three attempts at the run's time, each on the extracted core at ss:
+
+1. The reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its trial step) and the bench's timeline moved 8 us earlier: 258,315 iterations, 6% fewer, with done at 38.75 us. Kept.
+2. The bench's sources and the logic's bridges, each against its own reference run: edges of 5 ns on the bench's LO and clock (whole run, 260,742 iterations, 1% more); edges of 0.5 ns (6% more in a run to 14 us); smooth edges without breakpoints, a tanh of a sine with 2 and 5 ns edges (15% and 12% more to 14 us, the error control taking more points than the breakpoints did); the output bridges' ramps at 100 ps in place of 1 ns, beside the 5 ns edges (4% more in the strobe windows than with the 5 ns edges alone, run to 20 us). None kept. The bench's 2 ns edges cost the fewest points of those tried.
+3. A bit's vote ends once 9 of its decisions agree, which gives the same bit and the same tie rule as 16 decisions (see the calibration sequence): 200,823 iterations, 27% fewer than the first sequence, with done at 30.88 us at ss nominal, where every bit's first 9 decisions agree. Kept.
+
+Runs to learn from, to 14 us, each against the same reference: the LO buffer's inner nodes at 10 fF (3% more iterations, slower edges take more points), the comparator's logic nodes at 5 fF (4.5% more), the strobe's kit buffer replaced by 1 Ohm (5% fewer), and a 10 ns step limit (4% fewer). None is a change to make: the first two load the circuit, the third removes a real buffer, and the plan keeps the 5 ns step because a coarser one brought back the stalls at LO edges.
+
+Not tried: a timeline that follows done, so that a run whose calibration ends early also ends early (the carrier, the trimmed window and the stop placed after done in the control script). After done the run still spends 58,400 iterations at ss, 29% of it, and 8 us of that waits for the latest done that the count allows.
+
+One mixer run at ss on the extracted core with the reshaped calibration and votes that end at 9 took 260.8 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, nothing else running, the extraction and the model load included), against the 2 min of the budget. The first sequence's run, rerun the same day from a copy of its ss run folder with nothing else running, took 390.9 s (ngspice alone), a third more. The 216 s recorded below for the first sequence came from an earlier day on the same machine, so its speed varies by more than half from day to day, and the figures to compare between days are the iterations. At that earlier day's speed the 200,823 iterations would take about 157 s. mixer_time stays in the pending list with these figures.
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 
@@ -1800,8 +1870,12 @@ LO edges lost in the synchroniser reset
 A late LO pushes enable to done past 50 us
    With the LO starting 10 us after en (``make crossings``, ss), done rose 52.19 us after en, which is 42.19 us after the LO starts. The watchdog holds the search in reset while the LO is missing, and the 32-clock wait restarts when the LO appears, so the wait does not overlap the missing LO. The calibration still lands within 0.4 mV over three seeds. The calibration_time row assumes the LO runs at en, and for a late LO it holds only if the LO starts within about 7.8 us of en. Counting the wait from en while the LO is missing would give about 50 us for a 10 us late LO, because 4 LO periods and 192 clocks follow the LO's start in any case. That change to cal_sar has not been made, and the condition is stated in the README.
 
+   Fixed: the wait now counts its 32 clocks from en and the LO's 4 rising edges side by side, and an LO missing during the wait clears only the count of its edges. Each bit settles for a count scaled to its trial step (see the calibration sequence), so the search takes 154 clocks after the wait. The logic bench's late-LO case prints the enable-to-done time as late_lo_cal_time_us, a project row of at most 50 us (42.44 us against the model), and the transistor run at ss is recorded with the crossings.
+
 Clock current after done over its budget
    cal_sar draws 3.99 uA after done (4.79 uW) in the CI run against the 0.5 uA line of the current budget (the estimate from Liberty was 1.4 uA). By the flow's instance report of that run, the watchdog's eight flops on the free 16/3 MHz clock take 3.01 uW, the free clock's buffers 0.65 uW, the other cells (the timer's logic and one clock inverter per falling-edge flop) 0.76 uW, hold buffers 0.28 uW, the clock gate 0.08 uW and the gated sequencer flops 0.015 uW. One flop's clock pin costs about 53 fJ a cycle (0.24 uA), so the line cannot be met while the 16/3 MHz clock reaches more than the gate and about one flop. Moving the watchdog to the rising edge would save the inverters (about 0.3 uA). A watchdog clocked from the LO and sampled on a divided clock would come to about 0.65 uA by the same per-flop figures. Neither change has been made. The supply current row holds with the logic included (18.33 + 3.99 uA at tt against 36 uA). The first flow run, on the RTL before the sequencer's registers became one struct, gave 4.98 uW.
+
+   Fixed: once done, the code holds whether the LO runs or not, so the watchdog needs no clock after done. It now runs on the gated clock, whose enable is not done alone, and an LO lost after done changes nothing. The stock flow's power report then gives 0.162 uW (0.135 uA at 1.2 V) after done at the typical library (flow bench run by hand on the new RTL); the project row logic_current_after_done holds it at 0.5 uA. The reset test now holds all 34 flops, the watchdog's included, to no toggle after done.
 
 Hold repair on the clock uncertainty
    A single 0.2 ns clock uncertainty also applied to hold, so a counter's own feedback path (0.15 ns at the fast corner) missed hold and the flow added 67 delay cells. Setup and hold uncertainty are now set apart (0.2 and 0.05 ns), which leaves about ten hold buffers.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. Once the whole specification was built and signed off, a clean clone's sign-off run, its netlists and the waveforms of its nominal and worst seeds were read, and the plan for power-down and the I/Q pair was read as well, which added the cases numbered W. No limit was eased.
+The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. Once the whole specification was built and signed off, a clean clone's sign-off run, its netlists and the waveforms of its nominal and worst seeds were read, and the plan for power-down and the I/Q pair was read as well, which added the cases numbered W. Once the comparator's repair had landed, a clean clone's CI run was read with ngspice's own counts for one mixer run before and after the repair, the logs of all 63 mixer runs, the model bench's deck and mixer runs that CI does not make, which added the cases numbered X. No limit was eased.
 
 The last column says what has run so far, and whether each run simulated the schematics or the extracted core.
 
@@ -138,7 +138,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The LO watchdog's eight flip-flops stay on the free clock after done and draw 3.99 uA, so the clock gate saves almost nothing.
      - high
      - The watchdog runs only while searching, and a project row holds the logic's current after done at 0.5 uA from the flow's power report.
-     - Not built yet. It comes with the power-down. clock_current stays in the pending list.
+     - The watchdog is on the gated clock, whose enable is not done alone, so an LO lost after done changes nothing. The flow bench (``signoff sim signoff/gopmix.toml flow``, routed layout, typical library, vectorless with the gate's enable low) gives 0.162 uW (0.135 uA) after done, and the project row logic_current_after_done (at most 0.5 uA) holds it in CI. The reset test holds all 34 flops to no toggle after done. The power-down's part comes with the power-down.
    * - W3
      - The comparator, trim DAC, bias, load and LO buffer carry no wire capacitance on their internal nets, nor do lop and lon between the LO buffer and the core.
      - medium
@@ -158,7 +158,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - With the LO 10 us late, done rises 52.19 us after en, because the wait restarts when the LO appears, and the CI row counts clocks that no case stretches.
      - medium
      - The wait counts clocks and LO periods in parallel, and each bit settles for a time scaled to its trial step.
-     - Not built yet. It comes with the power-down. late_lo stays in the pending list.
+     - cal_sar counts its 32 clocks from en beside 4 LO rises, and settles each bit for 4, 16, 13, 11, 8 and 6 clocks; a bit's vote also ends once 9 decisions agree. The logic bench's late-LO case prints late_lo_cal_time_us (39.81 us against the model at tt, the logic bench run by hand), a project row of at most 50 us in CI. A transistor run at ss on the extracted core with the LO 10 us late (``make crossings``, bench mixer_late_lo) gives done 34.75 us after en and 0.116 mV after calibration. The 60 mismatch runs of the CI run give the offsets before and after calibration per corner, in the design notes.
    * - W7
      - The comparator, kick, DAC and LO buffer benches take the IF common mode and the load from the supply alone, so at the fast, hot, 1.08 V crossing they run at the ss operating point.
      - low
@@ -188,7 +188,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The logic bench's cases expected 224 clocks and a new search after an LO lost after done, which the new timing and watchdog contradict.
      - medium
      - The cases follow the new sequence and add power-down.
-     - Not built yet. It comes with the power-down.
+     - The logic bench's cases check the new counts (a wait of 32 clocks, each bit's settling, windows of 9 to 16 strobes that end where the vote rule ends them on the decisions read), an LO lost during the search (code back at 100000, the search again once the LO returns) and after done (nothing changes), and the late LO's enable-to-done time. Run by hand at tt with failures = 0, and in CI. The power-down cases come with the power-down.
    * - W13
      - Figures copied by hand into the README disagree with the results table, and the datasheet names a removed clock buffer.
      - low
@@ -199,3 +199,18 @@ The last column says what has run so far, and whether each run simulated the sch
      - high
      - The cause is to be found in the circuit or the deck, and the datasheet is to state the input waveforms' tolerances, with the mixer run at their edges.
      - One such stop (tt seed 16, node ibias, 1.4 ns into a falling LO edge) appeared in CI on the repaired netlist and went away with the PMOS mirror of W10 in place of the ideal bench current. The second seed draw and the runs at the edges of the input waveforms come with the power-down, with the mixer's run time.
+   * - X1
+     - The mixer run's time goes to edges that change no state, and the run sets a CI of 55 to 79 min.
+     - high
+     - Find where the time goes by phase and by event with ngspice's counts, mend it in the circuit's own edges and events and the bench's timeline without removing a real edge or loosening a tolerance, and shorten the calibration.
+     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). mixer_time stays in the pending list with that figure.
+   * - X2
+     - The event-ordering warnings of the logic's co-simulation lie where an LO edge meets a falling clock edge.
+     - high
+     - Find the cause in the logic's interface, its bridges or the circuit, and keep the coincidence in the benches.
+     - Not built yet. It comes with the runs on any seed and allowed input.
+   * - X3
+     - The model's IF nodes lack the comparator's and the DAC's loading.
+     - medium
+     - The block runs and the transistor reference carry the comparator and the DAC on the IF nodes.
+     - Not built yet. It comes with the runs on any seed and allowed input.

@@ -368,21 +368,25 @@ def document(results, records, rows, crossings):
              "(signoff run of signoff/gopmix.toml, mixer bench, seeds 1 to 20, extracted core).", "",
              offset_table(results), "",
              "![Offset before and after calibration](figures/datasheet_offset.png)", "",
-             "After en rises, cal_sar waits 32 clocks with the code at 100000 and counts 4 LO periods in "
-             "parallel. Each of the six bits then takes 16 clocks of settling and 16 strobes whose phases "
-             "spread over three LO periods. A bit is kept when more than 8 of the 16 votes are positive, and "
-             "a tie of 8 ends the search at the trial code. The code is final and done rises after 224 clocks. "
-             "The strobe runs only in decision windows and the comparator's preamplifier only while busy. If "
-             "the LO stops for about 4 us, done falls and the search runs again when the LO returns.", "",
+             "After en rises, cal_sar waits 32 clocks with the code at 100000 and, side by side, for 4 LO "
+             "periods. Each of the six bits then settles for a count of clocks scaled to its trial step at the "
+             "ss time constant of the IF nodes, and takes 16 strobes whose phases spread over three LO periods. "
+             "A bit is kept when more than 8 of the 16 votes are positive, and a tie of 8 ends the search at "
+             "the trial code. The code is final and done rises after 186 clocks when the LO runs at en. The "
+             "strobe runs only in decision windows and the comparator's preamplifier only while busy. If the LO "
+             "stops for about 4 us during the search, the code goes back to 100000 and the search runs again "
+             "when the LO returns; once done, the code holds whether the LO runs or not, and the logic's clock "
+             "is gated off.", "",
              "| Step | Clocks | Time at 16/3 MHz |", "|---|---|---|",
              "| Wait after en, code 100000 | 32 | 6.0 us |",
-             "| Each bit: settling, then 16 strobes | 16 + 16 | 6.0 us |",
-             "| Enable to done | 224 | 42.0 us |", "",
+             "| Bit 5: settling, then 16 strobes | 4 + 16 | 3.75 us |",
+             "| Bits 4 to 0: settling, then 16 strobes each | 16, 13, 11, 8, 6 + 5 x 16 | 25.1 us |",
+             "| Enable to done | 186 | 34.9 us |", "",
              "Enable to done measured in the mixer bench: " + ", ".join(
                  f"{number(value)} us at {corner}" for corner, value in zip(CORNERS, cal_time)) + "."]
     late = record(records, "late_lo.cal_time_us", "ss")
     text += ["", f"With the LO starting 10 us after en, done rises {number(late[0])} us after en ({late[2]}, "
-             f"{late[3]}). The limit of 50 us holds when the LO runs within about 7.8 us of en."]
+             f"{late[3]}). The limit of 50 us holds for an LO that starts up to 10 us after en."]
 
     # current
     text += ["", "## Supply current by block", "",
@@ -531,8 +535,7 @@ def readme_section(results, rows):
               f"done at the typical library (flow bench of the same run, routed layout), so the whole draws about "
               f"{number(analog + logic)} uA at tt ({number(analog)} + {number(logic)} uA).")
     if logic > 0.5:
-        supply += (" That is over the current budget's 0.5 uA line for the logic, because the LO watchdog's eight "
-                   "flip-flops stay on the free clock (pending as clock_current).")
+        supply += " That is over the current budget's 0.5 uA line for the logic."
     text += ["", supply, ""]
     return "\n".join(text) + "\n"
 

@@ -2,7 +2,7 @@
 
 module cal_sar_reset;
 
-  localparam int SequencerFlops = 26;
+  localparam int SequencerFlops = 34;
 
   logic clk, en, lo_sense, decision;
   logic [5:0] trim;
@@ -25,9 +25,10 @@ module cal_sar_reset;
       .done    (done)
   );
 
-  // the watchdog (lo_meta, lo_sync, lo_prev, lo_timer) stays on the free clock
-  // after done by design, so only these flops are held to no toggle
-  wire [SequencerFlops-1:0] sequencer = {dut.run_meta, dut.run, dut.state};
+  // every flop of the logic, the lo watchdog's included
+  wire [SequencerFlops-1:0] sequencer = {
+    dut.run_meta, dut.run, dut.lo_meta, dut.lo_sync, dut.lo_prev, dut.lo_timer, dut.state
+  };
 
   // every input unknown until en has been low
   initial begin
@@ -89,7 +90,7 @@ module cal_sar_reset;
 
     unknown_outputs = $countones(unknown_seen) + $countones(toggled) + gated_clk_rose;
     if (unknown_seen != 0) $display("reset test: unknown outputs %b (trim, strobe, busy, done)", unknown_seen);
-    if (toggled != 0) $display("reset test: sequencer flops toggled after done %b (run_meta, run, state)", toggled);
+    if (toggled != 0) $display("reset test: flops toggled after done %b (run_meta, run, lo watchdog, state)", toggled);
     if (gated_clk_rose) $display("reset test: gated clock ran after done");
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -89,7 +89,7 @@ The subcircuits are in `cells/`, the layout script of the core in `layout/`, the
 
 ## Calibration
 
-While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and for 4 LO periods seen through a synchroniser. Each of the six bits then gets 16 clocks of settling and 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 224 clocks (42 us) after en when the LO runs at en, and the sequencer's clock is then gated. A late LO delays done by its lateness, because the wait starts again when the LO appears, so the 50 us from en holds only for an LO that starts within about 7.8 us of en. If the LO stops for 4 us, done falls and the search runs again once the LO returns.
+While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and, side by side, for 4 LO periods seen through a synchroniser, so an LO that starts late does not restart the count of clocks. Each of the six bits then settles for a count of clocks scaled to its trial step (4 for the first bit, then 16, 13, 11, 8 and 6) and takes 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 186 clocks (34.9 us) after en when the LO runs at en, and within 50 us for an LO that starts up to 10 us after en; the logic's clock is then gated off, watchdog included. If the LO stops for 4 us during the search, the code goes back to 100000 and the search runs again once the LO returns; after done the code holds whether the LO runs or not.
 
 ## Use
 
@@ -102,6 +102,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make venv` | the pinned Python environment in `build/venv` (made by every target that needs it) |
 | `make test` | the tests of the measurement code |
 | `make sim CORNER=ss` | the whole mixer at one corner (tt by default): calibration, then the FFT of the IF output |
+| `make mixer-counts CORNER=ss` | one mixer run, then the same run again with ngspice's counts (points, rejections, iterations, time) by phase and by event (`measure/time_split.py`) |
 | `make mc SEEDS=20` | the mixer over fixed mismatch seeds, with the offset before and after calibration |
 | `make noise CORNER=tt` | the input-referred noise estimate |
 | `make benches CORNER=tt` | the design benches of the blocks |
@@ -123,7 +124,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make results SIGNOFF_BUILD=build/signoff` | copies the figures of the last `signoff run` into `doc/results/signoff.csv` |
 | `make datasheet` | writes [the datasheet](doc/datasheet.md) from `doc/results/`; it stops if a figure that it needs is missing |
 
-`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its comparator_loop bench opens the comparator preamplifier's common-mode loop at the load gates and prints its phase margin, its logic bench fits the model from its own block runs at tt and a transistor run of the worst mismatch seed's ripple, runs cal_sar in Icarus against it from no ripple to 1.5 times that seed's and searches the ripple at which the vote first leaves its dead band (ripple_margin), with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Five planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity, and by logic_bench, whose fit of the DAC stops on it), the IF capacitor ten times too large (caught by model_gain), the comparator's PMOS loads ten times too long (caught by comparator_stability, the phase margin of the preamplifier's common-mode loop), the kept bit judged without the last strobe's vote (caught by logic_bench), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
+`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its comparator_loop bench opens the comparator preamplifier's common-mode loop at the load gates and prints its phase margin, its logic bench fits the model from its own block runs at tt and a transistor run of the worst mismatch seed's ripple, runs cal_sar in Icarus against it from no ripple to 1.5 times that seed's and searches the ripple at which the vote first leaves its dead band (ripple_margin), with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Five planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity, and by logic_bench, whose fit of the DAC stops on it), the IF capacitor ten times too large (caught by model_gain), the comparator's PMOS loads ten times too long (caught by comparator_stability, the phase margin of the preamplifier's common-mode loop), the kept bit judged without the decision that ends its vote (caught by logic_bench), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
 
 ## Layout rules of the project's own
 
