@@ -89,14 +89,14 @@ foreach device xrp1 xrp2 xrp3 xrp4 xrn1 xrn2 xrn3 xrn4
 end
 
 * lo buffer, lo low
-foreach device xi0n xi1n xtgn xkn1 xkn2 xc1n xc2n xo1n xo2n
+foreach device xi0n xi1n xtgn xc1n xc2n xo1n xo2n
   let drain = abs(@n.xlo.{$device}.nsg13_lv_nmos[ids])
   let ratio = abs(@n.xlo.{$device}.nsg13_lv_nmos[gm]) / drain
   let drain_ua = drain * 1e6
   echo xlo_{$device}_ua = $&drain_ua
   echo xlo_{$device}_gmid = $&ratio
 end
-foreach device xi0p xi1p xtgp xkp1 xkp2 xc1p xc2p xo1p xo2p
+foreach device xi0p xi1p xtgp xc1p xc2p xo1p xo2p
   let drain = abs(@n.xlo.{$device}.nsg13_lv_pmos[ids])
   let ratio = abs(@n.xlo.{$device}.nsg13_lv_pmos[gm]) / drain
   let drain_ua = drain * 1e6

@@ -2,9 +2,8 @@
 
 * estimated wire loads
 * The two paths lie in mirrored rows with the input inverter between them, so a
-* runs 6 um to both rows, b1 and b2 each 7 um along a row and across to the
-* keeper's other half, and c1 and c2 2 um, which leaves c1, c2 and a at the 1 fF
-* floor. Without the loads the inner nodes hold only the gates of minimum
+* runs 6 um to both rows, b1 and b2 each 7 um along a row, and c1 and c2 2 um,
+* which leaves c1, c2 and a at the 1 fF floor. Without the loads the inner nodes hold only the gates of minimum
 * devices, time constants of a few ps, and some mixer runs stopped at an LO edge.
 cwire_a a vss 1f
 cwire_b1 b1 vss 1.05f
@@ -19,17 +18,14 @@ xi0n a lo vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * splitter
 * The transmission gate passes a with about the delay of the inverter, so b1
-* and b2 switch together in antiphase.
+* and b2 switch together in antiphase. No keeper joins them: a weak
+* cross-coupled pair here fought both drivers at every edge, which doubled the
+* output skew and added current, and its flip inside one time step is where
+* mixer runs stopped at LO edges.
 xi1p b1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi1n b1 a vss vss sg13_lv_nmos w=0.3u l=0.13u
 xtgn a vdd b2 vss sg13_lv_nmos w=0.3u l=0.13u
 xtgp a vss b2 vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* weak keeper pair, pulls b1 and b2 into antiphase
-xkp1 b2 b1 vdd vdd sg13_lv_pmos w=0.15u l=0.26u
-xkn1 b2 b1 vss vss sg13_lv_nmos w=0.15u l=0.26u
-xkp2 b1 b2 vdd vdd sg13_lv_pmos w=0.15u l=0.26u
-xkn2 b1 b2 vss vss sg13_lv_nmos w=0.15u l=0.26u
 
 * equal chains
 * near minimum, each drives one output gate

@@ -158,7 +158,7 @@ Each load carries the on quad device's 4.358 uA less the DAC's current into its 
 LO buffer
 ---------
 
-The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An input inverter drives two paths, one through an inverter and one through a transmission gate with about the same delay, so that b1 and b2 switch together in antiphase, and a weak keeper pair pulls them into antiphase. Equal inverter chains follow, and each output stage has a strong pull-up and a weak, long pull-down. lop and lon therefore rise fast and fall slowly, and cross near 0.74 vdd on both edges, so all four quad devices conduct through every edge and the pair's drains never see an open quad. The buffer is sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
+The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An input inverter drives two paths, one through an inverter and one through a transmission gate with about the same delay, so that b1 and b2 switch together in antiphase. The first circuit joined b1 and b2 with a weak keeper pair, which is removed (see the design failures). Equal inverter chains follow, and each output stage has a strong pull-up and a weak, long pull-down. lop and lon therefore rise fast and fall slowly, and cross near 0.74 vdd on both edges, so all four quad devices conduct through every edge and the pair's drains never see an open quad. The buffer is sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
 
 .. list-table:: lo_buffer devices, schematic at tt, lo low (a high, b1 low, b2 high, c1 high, c2 low, lop low, lon high), ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``
    :header-rows: 1
@@ -206,18 +206,6 @@ The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An inp
      - off
      - under 1 fA
      - as xtgp
-   * - xkp1, xkn1
-     - pmos, nmos
-     - w=0.15u l=0.26u
-     - on, off
-     - 17 pA, 15 pA
-     - weak keeper driving b2 from b1
-   * - xkp2, xkn2
-     - pmos, nmos
-     - w=0.15u l=0.26u
-     - off, on
-     - 2.2 pA, 17 pA
-     - weak keeper driving b1 from b2
    * - xc1p, xc1n
      - pmos, nmos
      - w=0.6u, 0.3u, l=0.13u
@@ -1830,6 +1818,11 @@ In the LO buffer
 
 LO buffer sized for three times its load
    The output stage was sized for 60 fF per output, an estimate made before the quad was sized. The quad's two gates take 7 fF of charge per edge at the core's operating point, so with 15 fF of wire the real load is about 22 fF. The output PMOS is now 0.6u and the pull-down 0.15u/0.4u. Over 20 seeds the crossings lie between 0.71 and 0.80 vdd at every corner, and the whole mixer gives 14.71 dB at tt.
+
+A keeper whose flip stopped a mixer run
+   The first clean-clone CI run of the reshaped calibration (``bash .ci/run`` on 6f17f43, empty HOME, the lock beside it, 2607 s on 8 cores) completed 62 of its 63 mixer runs: tt seed 17 stopped with "timestep too small" at 37.5014 us, after done, 1.4 ns into a falling LO edge, and ngspice named node rfp. Every other check passed, the five faults included, but offset_trimmed had no value for that seed, so gopmix gave SIGNOFF FAIL. The stop reruns by hand from the run's own deck at the same time point. Its last accepted point lies at a = 0.28 V, rising, with b1 pushed to 1.203 V and b2 at 0.16 V: the splitter's inverter, its transmission gate and the weak keeper pair between b1 and b2 were in contention, and on this waveform a crosses mid-rail 1.62 ns into a falling LO edge, lon 1.99 ns, lop 2.35 ns and cal_sar's lo_sense 2.50 ns. The step that failed therefore spans the keeper's flip, not the quad or the logic's bridges. The steps before it were 0.2 ns long, because the buffer's inner nodes carry 1 to 2 fF, and every retry down to 6e-21 s failed. The same deck with itl4=40 stopped at the same point, and with itl4=1000 it went through, so Newton does not recover from the failed step within ten iterations; ngspice names the node of the last failed iteration, rfp, a large capacitance behind 10 kOhm, which says nothing of the cause. The solver's options are not the fix. The earlier stops at LO edges (V1 and the stops the review found on other seeds) lay 1.4 ns into falling LO edges too, at the same instant of the buffer.
+
+   The keeper pair is removed. It fought both drivers at every edge, and without it the lo_buffer bench (``signoff sim signoff/gopmix.toml lo_buffer``, schematic) gives at tt, ss and ff a crossing of 0.784, 0.771 and 0.816 vdd (0.769, 0.759 and 0.802 with the keeper), a skew of 0.049, 0.051 and 0.062 ns (0.124, 0.088 and 0.068) and 0.093, 0.081 and 0.137 uA (0.117, 0.098 and 0.164), so the block is better on every figure. With the keeper removed, the stopped seed's deck ran through by hand. Whether the circuit's own edges now let every seed and input complete is the subject of the open review cases on stops at LO edges, which a second seed draw and the input tolerances will test; this note records one stop and its mechanism, not a proof that none is left.
 
 In the trim DAC
 ---------------

@@ -84,8 +84,6 @@ def lo_buffer():
            f"weak pull-down, fall to vdd/2 in about {fall_ns:.2f} ns into {load * 1e15:.0f} fF")
     report("output, pmos", f"w={out_p}u l=0.13u", p_gm_id, p_drive * out_p,
            f"strong pull-up, rise to vdd/2 in {rise_ns:.2f} ns into {load * 1e15:.0f} fF")
-    report("keeper pair", "w=0.15u l=0.26u", None, None,
-           "weak cross-coupled inverters that pull b1 and b2 into antiphase")
 
     dynamic = 2 * (QUAD_GATE_LOAD + LO_WIRE_LOAD) * vdd * LO_FREQUENCY
     print(f"  load {(QUAD_GATE_LOAD + LO_WIRE_LOAD) * 1e15:.0f} fF per output, "
