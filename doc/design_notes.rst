@@ -760,7 +760,7 @@ The rhigh resistors make their full thermal noise in ngspice's .noise, so the no
 
 A set bit raises the current into ifn at every corner, as the search's sign convention needs. lop and lon cross above 0.7 vdd on both edges. The comparator's offset sigma is estimated at 0.51, 0.48 and 0.57 mV at the IF common mode of tt, ss and ff, within the 0.6 mV budget but close at ff. The DAC's sigma at code 100000 is estimated at 0.03 mV at the output. The load's mismatch is estimated at 0.62% sigma, 1.3 mV at the output at tt and 1.8 mV at ss.
 
-The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns.
+The logic design bench (``cal_sar``, behavioural comparator and DAC, Verilator logic, kit buffers as transistors) gave at tt, ss and ff: done 41.86 us after en without a tie, 11.86 us with a tie on the first bit, done held low until 42.1 us after an LO that starts 10 us late, and done falling 4.6 us after the LO stops, with the search run again once it returns. With the reshaped calibration, the same bench at ss (``signoff sim signoff/gopmix.toml cal_sar --corner ss``, run by hand; CI does not run it, since no row reads it) gave done 30.24 us after en for the positive offset and 29.86 us for the negative one, 9.61 us with a tie on the first bit, 37.74 us with the LO 10 us late, the code back at 100000 and busy high while an LO lost during bit 5's votes was away and done 28.06 us after its return, and done and the code held through an LO lost after done.
 
 After done only the clock gate's clock pin sees the free clock; the LO watchdog runs on the gated clock. The first circuit kept the watchdog's eight flip-flops on the free clock, estimated from the kit's typical Liberty at about 1.4 uA and reported by the stock flow at 3.99 uA. The co-simulated logic draws nothing, so the supply figure of the mixer bench does not include it, and the logic's current after done comes from the flow bench.
 
@@ -1258,6 +1258,57 @@ The seeds that end further from zero at ff all end their search on a tie. In a s
 
 The worst seed after calibration, tt seed 12 (2.40 to 1.26 mV), carries about 8 mV peak to peak of LO-rate ripple through the search (read from its ``mixer.dat``), and a tie band of the vote that widens with the ripple (about +-1.1 to +-1.4 mV for the 10 mV read on this seed before) covers that residual: its floor is the ripple, not the comparator. ss seed 15 converges from -3.7 mV through an overshoot of the first trial to +0.96 mV with 2.4 mV of ripple, 1.3 LSB at ss, which is consistent with the comparator's offset and the last step together; the seed's comparator offset was not measured on its own. The nominal runs give 14.76 dB, 88.8 dB of LO rejection, done at 41.88 us and 18.55 uA at tt, 18.62 dB, 85.6 dB and 17.14 uA at ss, and 10.51 dB, 83.7 dB and 19.80 uA at ff: the gain moved by +0.06, +0.01 and +0.10 dB and the supply by +0.22, +0.13 and +0.31 uA against the first comparator's CI run, The supply bench, which keeps the ideal bench current, moved only in the LO buffer (0.092 to 0.118 uA at tt, its wire loads), so the rest of the supply's rise is likely the mirror's bench current; the mirror's output current was not measured.
 
+Calibration with the reshaped sequence
+--------------------------------------
+
+The first CI run of the reshaped calibration (``bash .ci/run`` on a clean clone of 6f17f43: the wait's clocks and LO rises side by side, each bit's settling scaled to its trial step, votes that end at 9 agreeing decisions, the LO buffer still with its keeper) simulated the same netlist and the same mismatch draws as the run before, so its seeds compare one to one; tt seed 17 stopped at an LO edge (see the design failures) and left 59 seeds. The second run (9850c59, the keeper removed) completed all 63 runs and gave SIGNOFF PASS for both configurations. The kit draws each device's mismatch with agauss in the order of the instances, so the four devices fewer in the LO buffer, which comes before the trim DAC, the comparator and cal_sar's buffers, give those blocks a new draw in every seed; the core and the load come first and keep theirs, and the offsets before calibration moved by at most 0.20 mV.
+
+.. list-table:: offset at the output, magnitudes in mV, extracted core, 20 seeds a corner (mixer bench of the CI runs)
+   :header-rows: 1
+
+   * - Corner, run
+     - Before, mean / worst
+     - After, mean / worst (seed)
+     - Ends further from zero (seeds)
+   * - tt, first sequence
+     - 1.54 / 3.56
+     - 0.36 / 1.26 (12)
+     - 1 of 20 (14)
+   * - tt, reshaped, same draws (19 seeds)
+     - 1.55 / 3.56
+     - 0.33 / 1.01 (13)
+     - 1 of 19 (14)
+   * - tt, reshaped, keeper removed, new draw
+     - 1.55 / 3.67
+     - 0.45 / 1.71 (20)
+     - 3 of 20 (8, 14, 20)
+   * - ss, first sequence
+     - 2.24 / 5.06
+     - 0.40 / 0.96 (15)
+     - 0 of 20
+   * - ss, reshaped, same draws
+     - 2.24 / 5.06
+     - 0.36 / 0.97 (12)
+     - 0 of 20
+   * - ss, reshaped, keeper removed, new draw
+     - 2.24 / 5.22
+     - 0.52 / 1.49 (20)
+     - 1 of 20 (14)
+   * - ff, first sequence
+     - 0.97 / 2.27
+     - 0.43 / 0.93 (13)
+     - 5 of 20 (4, 8, 11, 13, 14)
+   * - ff, reshaped, same draws
+     - 0.97 / 2.27
+     - 0.43 / 0.93 (13)
+     - 5 of 20 (4, 8, 11, 13, 14)
+   * - ff, reshaped, keeper removed, new draw
+     - 0.97 / 2.35
+     - 0.50 / 1.51 (20)
+     - 4 of 20 (4, 8, 13, 20)
+
+On the same draws the shorter settling and the shorter votes moved three seeds by more than 0.05 mV after calibration, each toward zero (ss seed 3 from 0.578 to 0.047 mV, ss seed 19 from 0.548 to 0.084 mV, tt seed 12 from 1.256 to 0.69 mV), and left every other seed within 0.05 mV of its old result. No seed left the residual budget of 3.2 mV or the stretch row's 3 mV in either run, and every seed that starts above 3.2 mV ends inside it. The new draw's worst seed is seed 20 at every corner (1.68 to 1.71 mV at tt, ending 0.04 mV further from zero than it started): its comparator and DAC draws are new, and its LO rejection of 42.8 dB at tt, the lowest of the seeds, gives it the largest ripple and so the widest tie band of the vote, beside its comparator's own offset, which the calibration nulls by design. The rise of the mean and the worst after calibration therefore comes with the new draw and not with the sequence: the run on the old draws shows the sequence alone. Enable to done ranged from 26.88 to 31.38 us at tt, 22.19 to 31.19 us at ss and 9.63 to 31.19 us at ff over the 21 runs of each corner, against the count's 34.75 us.
+
 Crossings
 ---------
 
@@ -1404,7 +1455,7 @@ Every row holds at every crossing on the repaired netlist. The gain moved by at 
 
 Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en. On the repaired netlist (resized comparator, wire loads on every undrawn block) the late LO at ss (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 6.1 min of one thread) gave 18.622 dB, 85.8 dB of LO rejection, 0.525 mV before and 0.116 mV after calibration, 17.14 uA, and done 52.19 us after en.
 
-With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. With the reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its step, votes that end at 9 agreeing decisions), the same run (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 5.6 min of one thread beside three other runs) gave 18.622 dB, 85.7 dB of LO rejection, 0.514 mV before and 0.116 mV after calibration, 17.14 uA, and done 34.75 us after en, 24.75 us after the LO starts.
+With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. With the reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its step, votes that end at 9 agreeing decisions), the same run (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 5.6 min of one thread beside three other runs) gave 18.622 dB, 85.7 dB of LO rejection, 0.514 mV before and 0.116 mV after calibration, 17.14 uA, and done 34.75 us after en, 24.75 us after the LO starts. With the LO buffer's keeper pair removed as well (the netlist signed off), the same run gave 18.622 dB, 85.2 dB, 0.513 mV before and 0.117 mV after calibration, 17.13 uA and again done 34.75 us after en.
 
 The block benches ran at the same four crossings on the schematic, at nominal matching, with the comparator without memory (``make crossings``, the blocks step). Each block bench takes its IF common mode and load resistance from the supply, so at 1.08 V every crossing uses the ss values (0.79 V and 69.9 kOhm). The trim DAC's step in mV therefore reads high at the fast crossings, and its current steps are the figures to compare.
 
@@ -1657,19 +1708,19 @@ Stock flow of cal_sar
    * - routing violations (``detailedroute__route__drc_errors``)
      - 0
    * - worst setup slack, slow corner (ns)
-     - 17.10
+     - 16.59
    * - worst hold slack, fast corner (ns)
-     - 0.106
+     - 0.132
    * - power after done, typical library 1.2 V 25 C (uW)
-     - 4.79
-   * - current after done (uA)
-     - 3.99
+     - 0.162 (4.79 with the watchdog on the free clock)
+   * - current after done (uA), row logic_current_after_done
+     - 0.135 (3.99)
    * - cells, flip-flops (first flow run, before the sequencer's struct)
      - 259, 34
    * - stock flow run time on 2 cores (s)
      - 92 to 110
 
-The power after done comes from OpenSTA on the final database and parasitics, with lo_sense toggling at 1 MHz, en and decision static and the clock gate's enable low, which gives the gated clock and the 27 sequencer flops zero activity. The figure is vectorless, so the upper bits of the watchdog's timer are probably counted slightly high.
+The power after done comes from OpenSTA on the final database and parasitics, with lo_sense toggling at 1 MHz, en and decision static and the clock gate's enable low, which gives the gated clock and all 34 flops zero activity, so only the gate's clock pin and the free clock's buffers switch. The watchdog's eight flops ran on the free clock until the calibration's reshaping and took 3.01 uW of the 4.79 uW then.
 
 Logic bench and reset test
 --------------------------
@@ -1681,7 +1732,7 @@ Logic bench and reset test
 
 Every case is a copy of ``benches/logic.sp`` in a folder of its own, with the fitted values and the case's stimulus set as ``.param`` lines (en as a pulse, the offset as a staircase that steps while en is low, the LO gated by three times), so each reruns by hand there. Icarus allows one instance per ngspice process, so a sweep chains its searches in one transient with en rising every 39 us (39 LO and 208 clock periods). The offset is a source in series with the comparator's input. The ideal code replays the vote from the 16 ripple values that cal_sar samples, taken from a run at code 100000 at the same ripple: more than 8 keeps the bit, fewer clears it, and 8 ends the search at the trial code. Every search inside the trim range must end within the larger of the tie band and one LSB, because a kept bit leaves the residual on the positive side.
 
-The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple, none at the other levels, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
+The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple before the calibration's reshaping, none in the CI run after it, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
 
 .. list-table:: logic bench (``signoff sim signoff/gopmix.toml logic --corner tt``, RTL in Icarus against the model fitted at tt from the extracted core and the other cells' schematics)
    :header-rows: 1
@@ -1709,9 +1760,9 @@ The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the marg
    * - reset test (``tests/cal_sar_reset.sv``)
      - no unknown output after en goes low with every input released from x, none of the 34 flip-flops (sequencer and LO watchdog) toggles after done, and the gated clock stops
 
-The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
+The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs, and 112 s in the CI run after the reshaping, within its 2 min. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
 
-When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. This run saw 124 reversals, the longest 77 ps, all at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
+When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. The CI run before the calibration's reshaping saw 124 reversals and the one after it 118, the longest 77.6 ps, at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
 The model's tie band is not the circuit's. The model's ripple is a square wave through the IF pole, sampled at the falling clock edge, while the transistor comparator strobes at the rising one. The circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. ``make model-calibration`` runs the logic bench, then repeats the sweep at the seed's ripple over the whole trim range in 0.1 mV steps with the model that the bench fitted. Its run gave 373 searches, 135 of them ending on a tie, worst residual 0.356 mV inside the trim range and none outside the tie band plus half a step (0.509 mV), with 5 time reversals of at most 21 ps (plotted in ``doc/figures/calibration_residual.png``). Away from ties the residual is one-sided, because a kept bit leaves the output on the positive side.
 
@@ -1776,13 +1827,15 @@ Three attempts at the run's time, each on the extracted core at ss:
 
 1. The reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its trial step) and the bench's timeline moved 8 us earlier: 258,315 iterations, 6% fewer, with done at 38.75 us. Kept.
 2. The bench's sources and the logic's bridges, each against its own reference run: edges of 5 ns on the bench's LO and clock (whole run, 260,742 iterations, 1% more); edges of 0.5 ns (6% more in a run to 14 us); smooth edges without breakpoints, a tanh of a sine with 2 and 5 ns edges (15% and 12% more to 14 us, the error control taking more points than the breakpoints did); the output bridges' ramps at 100 ps in place of 1 ns, beside the 5 ns edges (4% more in the strobe windows than with the 5 ns edges alone, run to 20 us). None kept. The bench's 2 ns edges cost the fewest points of those tried.
-3. A bit's vote ends once 9 of its decisions agree, which gives the same bit and the same tie rule as 16 decisions (see the calibration sequence): 200,823 iterations, 27% fewer than the first sequence, with done at 30.88 us at ss nominal, where every bit's first 9 decisions agree. Kept.
+3. A bit's vote ends once 9 of its decisions agree, which gives the same bit and the same tie rule as 16 decisions (see the calibration sequence): 200,823 iterations, 27% fewer than the first sequence, with done at 30.88 us at ss nominal, where every bit's first 9 decisions agree. Kept. With the LO buffer's keeper pair removed afterwards (see the design failures), the netlist signed off took 202,271 iterations and 57,974 accepted points in the same counted run, its LO edges 84 to 93 points each.
 
 Runs to learn from, to 14 us, each against the same reference: the LO buffer's inner nodes at 10 fF (3% more iterations, slower edges take more points), the comparator's logic nodes at 5 fF (4.5% more), the strobe's kit buffer replaced by 1 Ohm (5% fewer), and a 10 ns step limit (4% fewer). None is a change to make: the first two load the circuit, the third removes a real buffer, and the plan keeps the 5 ns step because a coarser one brought back the stalls at LO edges.
 
 Not tried: a timeline that follows done, so that a run whose calibration ends early also ends early (the carrier, the trimmed window and the stop placed after done in the control script). After done the run still spends 58,400 iterations at ss, 29% of it, and 8 us of that waits for the latest done that the count allows.
 
 One mixer run at ss on the extracted core with the reshaped calibration and votes that end at 9 took 260.8 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, nothing else running, the extraction and the model load included), against the 2 min of the budget. The first sequence's run, rerun the same day from a copy of its ss run folder with nothing else running, took 390.9 s (ngspice alone), a third more. The 216 s recorded below for the first sequence came from an earlier day on the same machine, so its speed varies by more than half from day to day, and the figures to compare between days are the iterations. At that earlier day's speed the 200,823 iterations would take about 157 s. mixer_time stays in the pending list with these figures.
+
+``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2607 s on 8 cores for 6f17f43, the reshaped calibration, where tt seed 17 stopped at an LO edge and gopmix gave SIGNOFF FAIL (see the design failures), and 2707 s for 9850c59, the LO buffer without its keeper, which gave SIGNOFF PASS for both configurations (gopmix: spec 20 of 20 with the two new rows, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its 63 mixer runs took 204 to 357 s each (median 305 s) with 8 side by side, against 300 to 533 s (median 449 s) in the last run of the first sequence, and the logic bench 112 s. The whole CI stays over the 30 min aim, and mixer_time stays in the pending list.
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 

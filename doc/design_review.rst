@@ -158,7 +158,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - With the LO 10 us late, done rises 52.19 us after en, because the wait restarts when the LO appears, and the CI row counts clocks that no case stretches.
      - medium
      - The wait counts clocks and LO periods in parallel, and each bit settles for a time scaled to its trial step.
-     - cal_sar counts its 32 clocks from en beside 4 LO rises, and settles each bit for 4, 16, 13, 11, 8 and 6 clocks; a bit's vote also ends once 9 decisions agree. The logic bench's late-LO case prints late_lo_cal_time_us (39.81 us against the model at tt, the logic bench run by hand), a project row of at most 50 us in CI. A transistor run at ss on the extracted core with the LO 10 us late (``make crossings``, bench mixer_late_lo) gives done 34.75 us after en and 0.116 mV after calibration. The 60 mismatch runs of the CI run give the offsets before and after calibration per corner, in the design notes.
+     - cal_sar counts its 32 clocks from en beside 4 LO rises, and settles each bit for 4, 16, 13, 11, 8 and 6 clocks; a bit's vote also ends once 9 decisions agree. The logic bench's late-LO case prints late_lo_cal_time_us (39.81 us against the model at tt, the logic bench run by hand), a project row of at most 50 us in CI. A transistor run at ss on the extracted core with the LO 10 us late (``make crossings``, bench mixer_late_lo) gives done 34.75 us after en and 0.117 mV after calibration on the netlist signed off. The 60 mismatch runs of the CI run give the offsets before and after calibration per corner, in the design notes.
    * - W7
      - The comparator, kick, DAC and LO buffer benches take the IF common mode and the load from the supply alone, so at the fast, hot, 1.08 V crossing they run at the ss operating point.
      - low
@@ -198,12 +198,12 @@ The last column says what has run so far, and whether each run simulated the sch
      - Mixer runs of seeds and input waveforms that CI does not run still stop at LO edges, 1.4 ns into a falling edge, so the cause of V1 was never found.
      - high
      - The cause is to be found in the circuit or the deck, and the datasheet is to state the input waveforms' tolerances, with the mixer run at their edges.
-     - One such stop (tt seed 16, node ibias, 1.4 ns into a falling LO edge) appeared in CI on the repaired netlist and went away with the PMOS mirror of W10 in place of the ideal bench current. The second seed draw and the runs at the edges of the input waveforms come with the power-down, with the mixer's run time.
+     - One such stop (tt seed 16, node ibias, 1.4 ns into a falling LO edge) appeared in CI on the repaired netlist and went away with the PMOS mirror of W10 in place of the ideal bench current. The second seed draw and the runs at the edges of the input waveforms come with the power-down, with the mixer's run time. On the reshaped calibration's first CI run, tt seed 17 stopped the same way at 37.5014 us, 1.4 ns into a falling LO edge, where the failed step spans the flip of the LO buffer's keeper pair; the same deck runs through with itl4=1000, so Newton does not recover from that step. The keeper is removed (the buffer's skew halves), and the next CI run completed all 63 runs. That is one stop and its mechanism: the second seed draw and the input tolerances still test the rest.
    * - X1
      - The mixer run's time goes to edges that change no state, and the run sets a CI of 55 to 79 min.
      - high
      - Find where the time goes by phase and by event with ngspice's counts, mend it in the circuit's own edges and events and the bench's timeline without removing a real edge or loosening a tolerance, and shorten the calibration.
-     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). mixer_time stays in the pending list with that figure.
+     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). The whole CI took 2707 s on 8 cores (3281 s before), over the 30 min aim. mixer_time stays in the pending list with these figures.
    * - X2
      - The event-ordering warnings of the logic's co-simulation lie where an LO edge meets a falling clock edge.
      - high

@@ -385,8 +385,10 @@ def document(results, records, rows, crossings):
              "Enable to done measured in the mixer bench: " + ", ".join(
                  f"{number(value)} us at {corner}" for corner, value in zip(CORNERS, cal_time)) + "."]
     late = record(records, "late_lo.cal_time_us", "ss")
+    late_model = results.figure("logic.late_lo_cal_time_us")
     text += ["", f"With the LO starting 10 us after en, done rises {number(late[0])} us after en ({late[2]}, "
-             f"{late[3]}). The limit of 50 us holds for an LO that starts up to 10 us after en."]
+             f"{late[3]}), and {number(late_model)} us against the model (signoff run of signoff/gopmix.toml, "
+             "logic bench, tt). The limit of 50 us holds for an LO that starts up to 10 us after en."]
 
     # current
     text += ["", "## Supply current by block", "",

@@ -10,7 +10,7 @@ Every figure below names the run that made it. Sign-off figures come from the la
 
 | Pin | Direction | Range | Load or drive |
 |---|---|---|---|
-| vdd | supply | 1.08 to 1.32 V | 18.55 uA at tt after calibration |
+| vdd | supply | 1.08 to 1.32 V | 18.53 uA at tt after calibration |
 | vss | ground | 0 V | |
 | ibias | input | sinks 1 uA from a source on vdd, pin at 0.258 V at tt | NMOS diode of the bias cell |
 | rfp, rfn | input | common mode 0.6 to 0.7 V, 20 mV peak differential | gates of the input pair, driven through 10 kOhm each |
@@ -47,30 +47,32 @@ Each row of the specification and the project's own rows, with the worst figure 
 |---|---|---|---|---|---|---|
 | Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.76 dB |  |  | extracted core | met |
 | Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 dB | 18.62 dB | 10.51 dB | extracted core | met |
-| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.26 mV | 0.963 mV | 0.926 mV | extracted core | met |
-| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.26 mV | 0.963 mV | 0.926 mV | extracted core | stretch, met |
-| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.56 mV | 5.06 mV | 2.27 mV | extracted core | reported |
-| Enable to settled trim code (calibration_time) | at most 50 us | 41.88 us | 41.88 us | 41.88 us | extracted core | met |
-| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 88.83 dB | 85.63 dB | 83.73 dB | extracted core | met |
-| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.09 dB | 30.95 dB | 25.06 dB | extracted core | reported |
+| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.71 mV | 1.49 mV | 1.51 mV | extracted core | met |
+| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.71 mV | 1.49 mV | 1.51 mV | extracted core | stretch, met |
+| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.67 mV | 5.22 mV | 2.35 mV | extracted core | reported |
+| Enable to settled trim code (calibration_time) | at most 50 us | 26.88 us | 26.88 us | 26.88 us | extracted core | met |
+| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 89.68 dB | 85.28 dB | 84.93 dB | extracted core | met |
+| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.07 dB | 30.91 dB | 25.05 dB | extracted core | reported |
 | Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.11 nV/rtHz | extracted core | met |
-| Supply current, typical corner (supply_current) | at most 36 uA | 18.55 uA |  |  | extracted core | met |
+| Supply current, typical corner (supply_current) | at most 36 uA | 18.53 uA |  |  | extracted core | met |
 | Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 deg | 79.23 deg | 68.40 deg | schematic | met |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.033 dB | 0.131 dB | 0.0012 dB | model against extracted core | met |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.131 dB | 0.0012 dB | model against extracted core | met |
 | Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus against the model at tt | met |
 | Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL alone in Icarus | met |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | routed layout | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 17.10 ns |  |  | routed layout | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.106 ns |  |  | routed layout | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 16.59 ns |  |  | routed layout | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.132 ns |  |  | routed layout | met |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | schematic | met |
 | Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | schematic | met |
 | LO-rate ripple, in units of the worst tt seed's, at which a search first ends further from zero than the vote's 1.4 mV dead band (ripple_margin) | at least 1.5 | 6.73 |  |  | RTL in Icarus against the model at tt | met |
 | Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | model against extracted core | met |
 | Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 uA |  |  | extracted core | stretch, met |
 | Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 uA |  |  | extracted core | stretch, met |
-| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.118 uA |  |  | extracted core | stretch, met |
+| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.094 uA |  |  | extracted core | stretch, met |
 | Trim DAC at code 100000, supply current (current_dac) | at most 0.5 uA | 0.378 uA |  |  | extracted core | stretch, met |
 | Comparator with the preamplifier off and the strobe stopped, supply current (current_comparator) | at most 0.1 uA | 0.00061 uA |  |  | extracted core | stretch, met |
+| Enable to done with the LO starting 10 us after enable, cal_sar against the model (late_lo_calibration_time) | at most 50 us | 39.81 us |  |  | RTL in Icarus against the model at tt | met |
+| cal_sar's current after done at 1.2 V, from the routed layout's power report with the clock gate's enable low (logic_current_after_done) | at most 0.5 uA | 0.135 uA |  |  | routed layout | met |
 | Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | extracted core | met |
 
 ## Offset and calibration
@@ -79,23 +81,24 @@ The calibration runs with the LO running and the carrier muted, so it nulls what
 
 | Corner | Before, median | Before, worst | After, median | After, worst | Seeds further from zero |
 |---|---|---|---|---|---|
-| tt | 1.41 mV | 3.56 mV | 0.228 mV | 1.26 mV | 1 of 20 |
-| ss | 2.03 mV | 5.06 mV | 0.285 mV | 0.963 mV | 0 of 20 |
-| ff | 0.865 mV | 2.27 mV | 0.389 mV | 0.926 mV | 5 of 20 |
+| tt | 1.40 mV | 3.67 mV | 0.406 mV | 1.71 mV | 3 of 20 |
+| ss | 2.07 mV | 5.22 mV | 0.393 mV | 1.49 mV | 1 of 20 |
+| ff | 0.862 mV | 2.35 mV | 0.346 mV | 1.51 mV | 4 of 20 |
 
 ![Offset before and after calibration](figures/datasheet_offset.png)
 
-After en rises, cal_sar waits 32 clocks with the code at 100000 and counts 4 LO periods in parallel. Each of the six bits then takes 16 clocks of settling and 16 strobes whose phases spread over three LO periods. A bit is kept when more than 8 of the 16 votes are positive, and a tie of 8 ends the search at the trial code. The code is final and done rises after 224 clocks. The strobe runs only in decision windows and the comparator's preamplifier only while busy. If the LO stops for about 4 us, done falls and the search runs again when the LO returns.
+After en rises, cal_sar waits 32 clocks with the code at 100000 and, side by side, for 4 LO periods. Each of the six bits then settles for a count of clocks scaled to its trial step at the ss time constant of the IF nodes, and takes 16 strobes whose phases spread over three LO periods. A bit is kept when more than 8 of the 16 votes are positive, and a tie of 8 ends the search at the trial code. The code is final and done rises after 186 clocks when the LO runs at en. The strobe runs only in decision windows and the comparator's preamplifier only while busy. If the LO stops for about 4 us during the search, the code goes back to 100000 and the search runs again when the LO returns; once done, the code holds whether the LO runs or not, and the logic's clock is gated off.
 
 | Step | Clocks | Time at 16/3 MHz |
 |---|---|---|
 | Wait after en, code 100000 | 32 | 6.0 us |
-| Each bit: settling, then 16 strobes | 16 + 16 | 6.0 us |
-| Enable to done | 224 | 42.0 us |
+| Bit 5: settling, then 16 strobes | 4 + 16 | 3.75 us |
+| Bits 4 to 0: settling, then 16 strobes each | 16, 13, 11, 8, 6 + 5 x 16 | 25.1 us |
+| Enable to done | 186 | 34.9 us |
 
-Enable to done measured in the mixer bench: 41.88 us at tt, 41.88 us at ss, 41.88 us at ff.
+Enable to done measured in the mixer bench: 26.88 us at tt, 26.88 us at ss, 26.88 us at ff.
 
-With the LO starting 10 us after en, done rises 52.19 us after en (make crossings mixer_late_lo bench, extracted core, resized comparator and wire loads). The limit of 50 us holds when the LO runs within about 7.8 us of en.
+With the LO starting 10 us after en, done rises 34.75 us after en (make crossings mixer_late_lo bench, extracted core, reshaped calibration), and 39.81 us against the model (signoff run of signoff/gopmix.toml, logic bench, tt). The limit of 50 us holds for an LO that starts up to 10 us after en.
 
 ## Supply current by block
 
@@ -105,11 +108,11 @@ Taken after done at code 100000 with the LO running, from one supply source per 
 |---|---|---|
 | Gilbert core and loads | 15.89 uA | 16 uA |
 | Bias, with the bench current | 1.95 uA | 3 uA |
-| LO buffer at 1 MHz | 0.118 uA | 1 uA |
+| LO buffer at 1 MHz | 0.094 uA | 1 uA |
 | Trim DAC | 0.378 uA | 0.5 uA |
 | Comparator, preamplifier off | 0.00061 uA | 0.1 uA |
-| cal_sar after done, from the flow's power report at the typical library | 3.99 uA | 0.5 uA |
-| Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | 18.55 uA | 36 uA limit |
+| cal_sar after done, from the flow's power report at the typical library | 0.135 uA | 0.5 uA |
+| Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | 18.53 uA | 36 uA limit |
 
 ## Verilog-A model
 
@@ -119,7 +122,7 @@ veriloga/gopmix.va describes the mixer with the input pair's degenerated transco
 |---|---|---|---|
 | Model conversion gain (dB) | 14.69 | 18.50 | 10.55 |
 | Transistor conversion gain, bias, extracted core, load, LO buffer (dB) | 14.72 | 18.63 | 10.55 |
-| Difference, magnitude (dB) | 0.033 | 0.131 | 0.0012 |
+| Difference, magnitude (dB) | 0.032 | 0.131 | 0.0012 |
 
 ![Model against transistors](figures/model_agreement.png)
 
@@ -146,13 +149,13 @@ cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icaru
 | Failed checks of the logic bench | 0 |
 | Unknown outputs after reset, and sequencer toggles after done | 0 |
 | Fitted load, IF capacitor and DAC step | 48.09 kOhm, 3.30 pF, 5.99 nA |
-| Ripple of mismatch seed 7 on the transistors, and the fitted i_ripple | 10.84 mV peak to peak, 0.207 uA |
+| Ripple of mismatch seed 7 on the transistors, and the fitted i_ripple | 10.83 mV peak to peak, 0.207 uA |
 | Tie band of the vote under that ripple | 0.220 mV |
 | Ripple at which a search first leaves the 1.4 mV dead band, relative to the seed's (ripple_margin) | 6.73 |
 | Routing violations | 0 |
-| Worst setup slack | 17.10 ns |
-| Worst hold slack | 0.106 ns |
-| Power after done, typical library | 4.79 uW |
+| Worst setup slack | 16.59 ns |
+| Worst hold slack | 0.132 ns |
+| Power after done, typical library | 0.162 uW |
 
 The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.356 mV from zero (make model-calibration, 373 searches under the ripple of tt seed 7, cal_sar in Icarus against the model fitted at tt).
 
