@@ -1835,7 +1835,7 @@ Not tried: a timeline that follows done, so that a run whose calibration ends ea
 
 One mixer run at ss on the extracted core with the reshaped calibration and votes that end at 9 took 260.8 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, nothing else running, the extraction and the model load included), against the 2 min of the budget. The first sequence's run, rerun the same day from a copy of its ss run folder with nothing else running, took 390.9 s (ngspice alone), a third more. The 216 s recorded below for the first sequence came from an earlier day on the same machine, so its speed varies by more than half from day to day, and the figures to compare between days are the iterations. At that earlier day's speed the 200,823 iterations would take about 157 s. mixer_time stays in the pending list with these figures.
 
-``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2607 s on 8 cores for 6f17f43, the reshaped calibration, where tt seed 17 stopped at an LO edge and gopmix gave SIGNOFF FAIL (see the design failures), and 2707 s for 9850c59, the LO buffer without its keeper, which gave SIGNOFF PASS for both configurations (gopmix: spec 20 of 20 with the two new rows, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its 63 mixer runs took 204 to 357 s each (median 305 s) with 8 side by side, against 300 to 533 s (median 449 s) in the last run of the first sequence, and the logic bench 112 s. The whole CI stays over the 30 min aim, and mixer_time stays in the pending list.
+``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2607 s on 8 cores for 6f17f43, the reshaped calibration, where tt seed 17 stopped at an LO edge and gopmix gave SIGNOFF FAIL (see the design failures), and 2707 s for 9850c59, the LO buffer without its keeper, which gave SIGNOFF PASS for both configurations (gopmix: spec 20 of 20 with the two new rows, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its 63 mixer runs took 204 to 357 s each (median 305 s) with 8 side by side, against 300 to 533 s (median 449 s) in the last run of the first sequence, and the logic bench 112 s. A third run, on 613109c, which adds these results and records, took 2624 s, gave SIGNOFF PASS for both configurations with the lock compared, and ``measure.results`` from it reproduced ``doc/results/signoff.csv`` byte for byte. In a fresh clone of that revision with an empty HOME, ``make test`` passed 99 tests in 21 s and ``make sim`` took 6 min 15 s with the CI run's nominal tt figures to the last digit (14.757 dB, 89.676 dB, 26.876 us, 18.529 uA). The whole CI stays over the 30 min aim, and mixer_time stays in the pending list.
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 
