@@ -160,7 +160,7 @@ LO buffer
 
 The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An input inverter drives two paths, one through an inverter and one through a transmission gate with about the same delay, so that b1 and b2 switch together in antiphase. The first circuit joined b1 and b2 with a weak keeper pair, which is removed (see the design failures). Equal inverter chains follow, and each output stage has a strong pull-up and a weak, long pull-down. lop and lon therefore rise fast and fall slowly, and cross near 0.74 vdd on both edges, so all four quad devices conduct through every edge and the pair's drains never see an open quad. The buffer is sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
 
-.. list-table:: lo_buffer devices, schematic at tt, lo low (a high, b1 low, b2 high, c1 high, c2 low, lop low, lon high), ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``
+.. list-table:: lo_buffer devices, schematic at tt, lo low (a high, b1 low, b2 high, c1 high, c2 low, lop low, lon high), ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``, rerun without the keeper pair
    :header-rows: 1
    :widths: 11 13 17 8 10 41
 
@@ -174,7 +174,7 @@ The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An inp
      - sg13_lv_pmos
      - w=0.6u l=0.13u
      - on
-     - 60 pA
+     - 38 pA
      - input inverter near minimum, the 1 kOhm source sees about 2 fF
    * - xi0n
      - sg13_lv_nmos
@@ -192,13 +192,13 @@ The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An inp
      - sg13_lv_nmos
      - w=0.3u l=0.13u
      - on
-     - 40 pA
+     - 42 pA
      - as xi1p
    * - xtgp
      - sg13_lv_pmos
      - w=0.6u l=0.13u
      - on
-     - 36 pA
+     - 14 pA
      - transmission gate, passes a with about the inverter's delay
    * - xtgn
      - sg13_lv_nmos
@@ -1760,7 +1760,7 @@ The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the marg
    * - reset test (``tests/cal_sar_reset.sv``)
      - no unknown output after en goes low with every input released from x, none of the 34 flip-flops (sequencer and LO watchdog) toggles after done, and the gated clock stops
 
-The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs, and 112 s in the CI run after the reshaping, within its 2 min. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
+Each new figure has a slip that moves it: late_lo_cal_time_us grows with a longer wait, with a count of clocks that restarts when the LO appears (about 6 us more) and with longer settling; the vote-length check fails on a vote that ends at 8 agreeing decisions or runs on after 9; logic_current_after_done grows by about 0.24 uA for each flop left on the free clock; and the counts of ``make mixer-counts`` grow with every edge added to the run, a buffer in the clock's path or a faster LO edge. The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs, and 112 s in the CI run after the reshaping, within its 2 min. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
 
 When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. The CI run before the calibration's reshaping saw 124 reversals and the one after it 118, the longest 77.6 ps, at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
