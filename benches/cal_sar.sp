@@ -7,6 +7,8 @@ cal_sar search against a behavioural comparator and trim DAC
 .param lo_start=0
 .param lo_stop=1
 .param lo_resume=1
+.param pd_rise=1
+.param pd_fall=1.1
 
 * supply
 vsupply vdd 0 {vdd}
@@ -20,8 +22,10 @@ blo lo_src 0 v = v(lo_pulse) * (1 - u(time - {lo_stop}) + u(time - {lo_resume}))
 rlo lo_src lo 1k
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 ren en_src en 1k
+vpd pd_src 0 pwl(0 0 {pd_rise} 0 {pd_rise + 2n} {vdd} {pd_fall} {vdd} {pd_fall + 2n} 0)
+rpd pd_src pd 1k
 
-xdut vdd 0 clk en lo decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
+xdut vdd 0 clk en pd lo decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
 
 * trim dac gates and wiring
 ct0 t0 0 20f
@@ -159,5 +163,27 @@ let after_done_held = after_done_min_v gt half
 let after_code_changes = abs(v(code)[last] - after_code_v)
 echo "after_done_held = $&after_done_held"
 echo "after_code_change = $&after_code_changes"
+
+* power-down for 5 us after done, with the clock running: nothing changes
+alterparam lo_stop=1
+alterparam lo_resume=1
+alterparam pd_rise=40u
+alterparam pd_fall=45u
+reset
+tran 10n 48u
+let half = v(vdd)[0] / 2
+let last = length(v(code)) - 1
+meas tran pd_code_v find v(code) at=39.9u
+meas tran pd_done_min_v min v(done) from=39.9u to=48u
+meas tran pd_busy_max_v max v(busy) from=39.9u to=48u
+meas tran pd_strobe_max_v max v(strobe) from=39.9u to=48u
+let pd_done_held = pd_done_min_v gt half
+let pd_code_change = abs(v(code)[last] - pd_code_v)
+let pd_busy_mv = pd_busy_max_v * 1e3
+let pd_strobe_mv = pd_strobe_max_v * 1e3
+echo "pd_done_held = $&pd_done_held"
+echo "pd_code_change = $&pd_code_change"
+echo "pd_busy_mv = $&pd_busy_mv"
+echo "pd_strobe_mv = $&pd_strobe_mv"
 .endc
 .end

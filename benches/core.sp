@@ -6,7 +6,7 @@ Gopmix core bench: bias, gilbert_core and gilbert_load with bench LO and carrier
 vsupply vdd 0 {vdd}
 ibench vdd ibias 1u
 
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd 0 ifp ifn gilbert_load
 

@@ -4,7 +4,7 @@
 * keeps its mismatch draws. load is the top of the load resistors, for an ammeter.
 .subckt core_reference vdd load lop lon ifp ifn cm vbp
 ibench vdd ibias 1u
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload load 0 ifp ifn gilbert_load
 cnextp ifp 0 2p

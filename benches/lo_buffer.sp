@@ -8,7 +8,7 @@ vss vss 0 0
 vlo src 0 pulse(0 {vdd} 100n 2n 2n {period/2 - 2n} {period})
 rlo src lo 1k
 
-xdut vdd vss lo lop lon lo_buffer
+xdut vdd vss vss lo lop lon lo_buffer
 
 * load: the wire to the core's edge, as the top level carries it, then the
 * reference core's own lop and lon

@@ -27,7 +27,7 @@ DECK = ROOT / "benches" / "logic.sp"
 # The transistors' lo-rate ripple comes from one mismatch seed of the model
 # bench's comparison deck (bias, core, load and lo buffer, carrier muted), the
 # largest of seeds 1 to 20 at tt. The model's i_ripple is fitted to its window.
-RIPPLE_SEED = 7
+RIPPLE_SEED = 16
 RIPPLE_WINDOW = (10e-6, 20e-6)
 UNIT_RIPPLE = 1e-6
 
@@ -321,7 +321,8 @@ class Case:
         self.searches = list(searches)
         self.step = step
         self.stimulus = dict(first_en=NEVER, en_high=EN_HIGH, slot=2 * NEVER, offset_first=0.0,
-                             offset_step=0.0, lo_start=0.75e-6, lo_stop=NEVER, lo_resume=2 * NEVER)
+                             offset_step=0.0, lo_start=0.75e-6, lo_stop=NEVER, lo_resume=2 * NEVER,
+                             pd_rise=NEVER, pd_fall=2 * NEVER)
         self.stimulus.update(stimulus)
 
     def simulate(self, run_dir, fitted):
@@ -667,6 +668,77 @@ def judge_lo_cases(checks, traces, model, figures):
         checks.check(not trace.falls("done_d", FIRST_EN), "lost lo after done: done fell")
 
 
+# pd is high for 5 us after done and in bit 4's votes, and from before en to
+# 6 us after it. Each pd falls a whole number of clock and lo periods after
+# en, so a search that starts again from its wait opens its first window
+# FIRST_WINDOW clocks later.
+PD_AFTER_DONE = (42e-6, 47e-6)
+PD_SEARCHING = (17e-6, 22e-6)
+PD_AROUND_EN = (1e-6, 10e-6)
+# the logic's outputs follow pd through the two bridges
+PD_SETTLED = 5e-9
+
+
+def pd_cases():
+    return [
+        single("pd_after_done", 1, 56e-6, -9e-3, pd_rise=PD_AFTER_DONE[0], pd_fall=PD_AFTER_DONE[1]),
+        single("pd_searching", 1, 60e-6, LATE_OFFSET, pd_rise=PD_SEARCHING[0], pd_fall=PD_SEARCHING[1]),
+        single("pd_around_en", 1, 48e-6, -9e-3, pd_rise=PD_AROUND_EN[0], pd_fall=PD_AROUND_EN[1]),
+    ]
+
+
+def check_held(checks, trace, label, start, stop):
+    """No search from start to stop: busy and done low, the code at 100000, no strobe."""
+    checks.check(trace.value("busy_d", start) == "0" and not trace.rises("busy_d", start, stop),
+                 f"{label}: busy high while pd is high")
+    checks.check(trace.code(start) == MID_CODE and not trace.code_changes(start, stop),
+                 f"{label}: code not held at 100000 while pd is high")
+    checks.check(not trace.rises("strobe_d", start, stop), f"{label}: strobe while pd is high")
+    checks.check(trace.value("done_d", start) == "0" and not trace.rises("done_d", start, stop),
+                 f"{label}: done high while pd is high")
+
+
+def check_restart(checks, trace, label, pd_fall, model, offset):
+    """A whole search from its wait once pd falls, done within the sequence's clocks."""
+    checks.check(trace.value("busy_d", pd_fall + PD_SETTLED) == "1", f"{label}: busy low after pd fell")
+    _, timing = check_search(checks, trace, label, pd_fall, trace.end, model, offset, FIRST_WINDOW)
+    if timing is not None:
+        checks.check(timing[1] <= SEARCH_CLOCKS, f"{label}: done {timing[1]} clocks after pd fell")
+
+
+def judge_pd_cases(checks, traces, model):
+    # after done: code, done and strobe unchanged through the power-down and the wake-up
+    trace = traces["pd_after_done"]
+    if trace is not None:
+        pd_rise, pd_fall = PD_AFTER_DONE
+        label = "pd after done"
+        _, timing = check_search(checks, trace, label, FIRST_EN, trace.end, model, -9e-3, FIRST_WINDOW)
+        if timing is not None:
+            checks.check(timing[0] < pd_rise, f"{label}: done {timing[0] * 1e6:.3f} us, after pd rose")
+        checks.check(not trace.falls("done_d", FIRST_EN), f"{label}: done fell")
+        checks.check(not trace.rises("busy_d", pd_rise, trace.end), f"{label}: busy rose")
+        checks.check(not trace.rises("strobe_d", pd_rise, trace.end), f"{label}: strobe while pd is high or after it")
+
+    # during the search: held at 100000 while pd is high, then a whole search from the wait
+    trace = traces["pd_searching"]
+    if trace is not None:
+        pd_rise, pd_fall = PD_SEARCHING
+        label = "pd during the search"
+        checks.check(trace.value("busy_d", pd_rise) == "1" and trace.code(pd_rise) != MID_CODE,
+                     f"{label}: the search had not reached bit 4 when pd rose")
+        checks.check(not trace.rises("done_d", FIRST_EN, pd_fall), f"{label}: done rose before pd fell")
+        check_held(checks, trace, label, pd_rise + PD_SETTLED, pd_fall)
+        check_restart(checks, trace, f"{label}, search after pd", pd_fall, model, LATE_OFFSET)
+
+    # en rising while pd is high: no search until pd falls
+    trace = traces["pd_around_en"]
+    if trace is not None:
+        pd_rise, pd_fall = PD_AROUND_EN
+        label = "en during pd"
+        check_held(checks, trace, label, pd_rise + PD_SETTLED, pd_fall)
+        check_restart(checks, trace, f"{label}, search after pd", pd_fall, model, -9e-3)
+
+
 def print_figures(checks, figures, verbose, unknown_outputs):
     for message in checks.notes if verbose else []:
         print(message)
@@ -721,7 +793,7 @@ def main(argv=None):
     levels = (1,) if arguments.sweep_only else CASE_LEVELS
     cases = {level: [ripple_case(level)] + sweep_cases(level, fitted, step, arguments.parts,
                                                        ties=not arguments.record) for level in levels}
-    extra = [] if arguments.sweep_only else lo_cases()
+    extra = [] if arguments.sweep_only else lo_cases() + pd_cases()
     every = [case for level in levels for case in cases[level]] + extra
     reversals = []
     traces = run_cases(every, run_dir, fitted, arguments.jobs, checks, reversals)
@@ -734,6 +806,7 @@ def main(argv=None):
                        lsb_mv=abs(fitted.lsb) * 1e3)
         if extra:
             judge_lo_cases(checks, traces, seed.model, figures)
+            judge_pd_cases(checks, traces, seed.model)
     for level in levels:
         if judged[level].model is not None and judged[level].records:
             checks.notes.append(f"x{level:g}: ripple {judged[level].ripple_pp * 1e3:.3f} mV peak to peak, tie band "

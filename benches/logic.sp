@@ -18,6 +18,9 @@ logic bench: cal_sar in Icarus against the fitted verilog-a mixer
 * the lo runs from lo_start, stops at lo_stop and runs again from lo_resume
 .param lo_start = 0.75u lo_stop = 1 lo_resume = 2
 
+* pd is high from pd_rise to pd_fall
+.param pd_rise = 1 pd_fall = 2
+
 .param step = 50n stop = 50u
 
 vdd vdd 0 {vdd}
@@ -39,6 +42,11 @@ rclk clk_source clk 1k
 ven en_source 0 pulse(0 {vdd} {first_en} 2n 2n {en_high} {slot})
 ren en_source en 1k
 
+* The model has no power-down, so the lo and the ifs run on while pd is high,
+* and lo_sense toggles at the logic where the lo buffer would hold it still.
+vpd pd_source 0 pwl(0 0 {pd_rise} 0 {pd_rise + 2n} {vdd} {pd_fall} {vdd} {pd_fall + 2n} 0)
+rpd pd_source pd 1k
+
 nmixer vdd 0 rf rf lop lon t0 t1 t2 t3 t4 t5 ifp ifn mixer_fit
 .model mixer_fit gopmix_mixer gm={gm} i_limit={i_limit} k={k} r_load={r_load} c_if={c_if} i_cm={i_cm}
 + i_lsb={i_lsb} dac_sign={dac_sign} i_ripple={i_ripple} i_offset={i_offset}
@@ -51,9 +59,9 @@ ncomparator vdd 0 comparator_inp ifn decision comparator_tt
 .model comparator_tt gopmix_comparator
 
 * ngspice lowers the case of a model's strings, so the image is named from the case's folder
-abridge_in [clk en lop decision] [clk_d en_d lo_d decision_d] logic_in
+abridge_in [clk en pd lop decision] [clk_d en_d pd_d lo_d decision_d] logic_in
 .model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
-alogic [clk_d en_d lo_d decision_d] [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d] cal_sar_icarus
+alogic [clk_d en_d pd_d lo_d decision_d] [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d] cal_sar_icarus
 .model cal_sar_icarus d_cosim(simulation="ivlng" sim_args=["../cal_sar.vvp"] delay=100p)
 abridge_out [t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d]
 + [t5 t4 t3 t2 t1 t0 strobe busy done] logic_out
@@ -67,7 +75,7 @@ save v(ifp) v(ifn) v(done)
 run
 let stopped_at = time[length(time) - 1]
 echo "stopped_at = $&stopped_at"
-eprvcd clk_d en_d lo_d decision_d t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d > logic.vcd
+eprvcd clk_d en_d pd_d lo_d decision_d t5_d t4_d t3_d t2_d t1_d t0_d strobe_d busy_d done_d > logic.vcd
 linearize v(ifp) v(ifn)
 let difference = v(ifp) - v(ifn)
 set wr_singlescale

@@ -16,7 +16,7 @@ model fit: block runs of bias, core, load and trim dac
 * core and load on the bench current, lo held through the bench's 1 kOhm
 vsupply vdd 0 {vdd}
 ibench vdd ibias 1u
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd 0 ifp ifn gilbert_load
 cnextp ifp 0 {next_stage}
@@ -42,7 +42,7 @@ calonen aloneifn 0 {next_stage}
 
 * trim dac from its own bias copy, outputs held at the if common mode
 ibenchdac vdd dacibias 1u
-xbiasdac vdd 0 dacibias dacvtail dacvbp bias
+xbiasdac vdd 0 0 dacibias dacvtail dacvbp bias
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0

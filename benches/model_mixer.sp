@@ -30,10 +30,10 @@ cmodeln modelifn 0 {next_stage}
 
 * transistors
 ibench vdd ibias 1u
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd 0 ifp ifn gilbert_load
-xlo vdd 0 lo lop lon lo_buffer
+xlo vdd 0 0 lo lop lon lo_buffer
 vlo losource 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rlo losource lo 1k
 

@@ -23,10 +23,10 @@ xbuffer3 t3 0 vdd 0 sg13g2_buf_1
 xbuffer4 t4 0 vdd 0 sg13g2_buf_1
 xbuffer5 t5 code_high vdd 0 sg13g2_buf_1
 
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd 0 ifp ifn gilbert_load
-xlo vdd 0 lo lop lon lo_buffer
+xlo vdd 0 0 lo lop lon lo_buffer
 xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 xcomparator vdd 0 vtail 0 ifp ifn 0 decision comparator
 

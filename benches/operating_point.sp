@@ -3,10 +3,10 @@ Gopmix operating point of every device, en low, code 100000, lo low
 * the leaves as gopmix places them
 * cal_sar is replaced by kit buffers at its en-low outputs, so that busy can be
 * raised for a second operating point of the comparator.
-xbias vdd 0 ibias vtail vbp bias
+xbias vdd 0 0 ibias vtail vbp bias
 xcore vdd 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd 0 ifp ifn gilbert_load
-xlo vdd 0 lo lop lon lo_buffer
+xlo vdd 0 0 lo lop lon lo_buffer
 xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 xcomparator vdd 0 vtail busy ifp ifn strobe decision comparator
 
@@ -40,17 +40,18 @@ xmirror_in mirror_gate mirror_gate mirror_supply mirror_supply sg13_lv_pmos w=4u
 xmirror_out ibias mirror_gate vdd vdd sg13_lv_pmos w=4u l=4u
 
 .control
+set num_threads=1
 op
 
-* bias
-foreach device xdiode xcopy
+* bias, pd low
+foreach device xdiode xcopy xswitch xpullt xpdinvn
   let drain = abs(@n.xbias.{$device}.nsg13_lv_nmos[ids])
   let ratio = abs(@n.xbias.{$device}.nsg13_lv_nmos[gm]) / drain
   let drain_ua = drain * 1e6
   echo xbias_{$device}_ua = $&drain_ua
   echo xbias_{$device}_gmid = $&ratio
 end
-foreach device xpref
+foreach device xpref xpullb xpdinvp
   let drain = abs(@n.xbias.{$device}.nsg13_lv_pmos[ids])
   let ratio = abs(@n.xbias.{$device}.nsg13_lv_pmos[gm]) / drain
   let drain_ua = drain * 1e6
@@ -89,14 +90,14 @@ foreach device xrp1 xrp2 xrp3 xrp4 xrn1 xrn2 xrn3 xrn4
 end
 
 * lo buffer, lo low
-foreach device xi0n xi1n xtgn xc1n xc2n xo1n xo2n
+foreach device xi0n xi0npd xi1n xtgn xc1n xc2n xo1n xo2n
   let drain = abs(@n.xlo.{$device}.nsg13_lv_nmos[ids])
   let ratio = abs(@n.xlo.{$device}.nsg13_lv_nmos[gm]) / drain
   let drain_ua = drain * 1e6
   echo xlo_{$device}_ua = $&drain_ua
   echo xlo_{$device}_gmid = $&ratio
 end
-foreach device xi0p xi1p xtgp xc1p xc2p xo1p xo2p
+foreach device xi0pd xi0p xi1p xtgp xc1p xc2p xo1p xo2p
   let drain = abs(@n.xlo.{$device}.nsg13_lv_pmos[ids])
   let ratio = abs(@n.xlo.{$device}.nsg13_lv_pmos[gm]) / drain
   let drain_ua = drain * 1e6

@@ -26,7 +26,7 @@ DECK = ROOT / "benches" / "ripple.sp"
 # It is the last instance of gopmix, so the draws of every analog device stay
 # those of the mixer bench at the same seed.
 WAITING_LOGIC = """
-.subckt cal_sar vdd vss clk en lo_sense decision t0 t1 t2 t3 t4 t5 strobe busy done
+.subckt cal_sar vdd vss clk en pd lo_sense decision t0 t1 t2 t3 t4 t5 strobe busy done
 xout_t0 t0 vss vdd vss sg13g2_buf_1
 xout_t1 t1 vss vdd vss sg13g2_buf_1
 xout_t2 t2 vss vdd vss sg13g2_buf_1

@@ -27,7 +27,7 @@ rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 4u 0 4.002u {vdd})
 ren en_source en 1k
 
-xdut vdd 0 ibias rfp rfn lo clk en ifp ifn done gopmix
+xdut vdd 0 ibias rfp rfn lo clk en 0 ifp ifn done gopmix
 
 cloadp ifp 0 2p
 cloadn ifn 0 2p

@@ -11,10 +11,10 @@ vlogic vdd_logic 0 {vdd}
 * the bench current is counted with the bias
 ibias vdd_bias ibias 1u
 
-xbias vdd_bias 0 ibias vtail vbp bias
+xbias vdd_bias 0 0 ibias vtail vbp bias
 xcore vdd_core 0 rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd_core 0 ifp ifn gilbert_load
-xlo vdd_lo 0 lo lop lon lo_buffer
+xlo vdd_lo 0 0 lo lop lon lo_buffer
 xdac vdd_dac 0 vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 xcomparator vdd_cmp 0 vtail busy ifp ifn strobe decision comparator
 

@@ -1,20 +1,22 @@
 .include cal_sar.spice
 
-.subckt gopmix vdd vss ibias rfp rfn lo clk en ifp ifn done
+.subckt gopmix vdd vss ibias rfp rfn lo clk en pd ifp ifn done
 
-xbias vdd vss ibias vtail vbp bias
+xbias vdd vss pd ibias vtail vbp bias
 xcore vdd vss rfp rfn lop lon vtail vbp ifp ifn gilbert_core
 xload vdd vss ifp ifn gilbert_load
-xlo vdd vss lo lop lon lo_buffer
+xlo vdd vss pd lo lop lon lo_buffer
 xdac vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn trim_dac
 xcomparator vdd vss vtail busy ifp ifn strobe decision comparator
-xsar vdd vss clk en lop decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
+xsar vdd vss clk en pd lop decision t0 t1 t2 t3 t4 t5 strobe busy done cal_sar
 
 * estimated wire loads, 0.15 fF per um of Metal2 over field
 * inputs from the chip's generators, about 300 um to their first gate
 cwire_lo lo vss 50f
 cwire_clk clk vss 50f
 cwire_en en vss 20f
+* pd to the bias, the lo buffer and the logic, about 300 um
+cwire_pd pd vss 50f
 cwire_ibias ibias vss 30f
 cwire_rfp rfp vss 20f
 cwire_rfn rfn vss 20f

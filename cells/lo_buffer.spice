@@ -1,4 +1,4 @@
-.subckt lo_buffer vdd vss lo lop lon
+.subckt lo_buffer vdd vss pd lo lop lon
 
 * estimated wire loads
 * The two paths lie in mirrored rows with the input inverter between them, so a
@@ -6,15 +6,23 @@
 * which leaves c1, c2 and a at the 1 fF floor. Without the loads the inner nodes hold only the gates of minimum
 * devices, time constants of a few ps, and some mixer runs stopped at an LO edge.
 cwire_a a vss 1f
+cwire_pd pd vss 1f
+cwire_i0 i0 vss 1f
 cwire_b1 b1 vss 1.05f
 cwire_b2 b2 vss 1.05f
 cwire_c1 c1 vss 1f
 cwire_c2 c2 vss 1f
 
-* input inverter
-* near minimum, the 1 kOhm source sees about 2 fF
-xi0p a lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* input gate
+* A nor of lo and pd, so that in power-down a rests low and the lo pin toggles
+* only its own gates. lo's pmos is nearest the output, so the inner node i0
+* holds still while the lo runs. The series pmos are 0.8u, where the delays
+* from the lo's two edges to lop and lon match within 0.05 ns at tt (0.15 ns
+* at 1.2u, 0.28 ns at 2u). The 1 kOhm source sees about 2 fF.
+xi0pd i0 pd vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xi0p a lo i0 vdd sg13_lv_pmos w=0.8u l=0.13u
 xi0n a lo vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi0npd a pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * splitter
 * The transmission gate passes a with about the delay of the inverter, so b1

@@ -11,12 +11,12 @@ Cells
 
 ``sizing/gmid.py`` sweeps a 10 um sg13_lv NMOS and PMOS at seven lengths (0.13 to 8 um) at each corner, with the drain 0.3 V from the source, and keeps drain current, gm, gds, threshold, gate capacitance and noise densities per um of width. At L = 1 um and tt the weak-inversion plateau of gm/ID is 31.5 /V, so the slope factor is 1.23. ``sizing/core.py`` and ``sizing/periphery.py`` size every device from these tables and print each size with its gm/ID, current and reason. The degenerated gain is taken as (2/pi) gm R_L / (1 + n gm Rs), with gm at the real inversion level of the pair (gm/ID 29 at tt, 92% of the plateau).
 
-The device tables below take gm/ID and drain current from one run of ``benches/operating_point.sp`` on the schematic at tt, made with ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``. The deck places the leaves as gopmix does, feeds ibias from the mixer bench's PMOS mirror and mutes the sensor at 0.65 V through 10 kOhm. It holds the LO at the low level of the mixer bench's pulse and cal_sar's outputs at their levels with en low, which are code 100000 with strobe, busy and done low. With the LO low, lop is low and lon high, so the two quad devices whose gates are on lon conduct and the other two are off. A second operating point raises busy with the strobe still low, as between two strobes of the search, for the comparator. At a DC operating point the LO buffer, the DAC's bit inverters and the comparator's latch and logic carry only leakage, so their tables give each device's state (on or off) in place of gm/ID, with the leakage current that the run printed.
+The device tables below take gm/ID and drain current from one run of ``benches/operating_point.sp`` on the schematic at tt, made with ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``. The deck places the leaves as gopmix does with pd low, as in normal operation, feeds ibias from the mixer bench's PMOS mirror and mutes the sensor at 0.65 V through 10 kOhm. It holds the LO at the low level of the mixer bench's pulse and cal_sar's outputs at their levels with en low, which are code 100000 with strobe, busy and done low. With the LO low, lop is low and lon high, so the two quad devices whose gates are on lon conduct and the other two are off. A second operating point raises busy with the strobe still low, as between two strobes of the search, for the comparator. At a DC operating point the LO buffer, the DAC's bit inverters and the comparator's latch and logic carry only leakage, so their tables give each device's state (on or off) in place of gm/ID, with the leakage current that the run printed.
 
 Bias
 ----
 
-The bias cell turns the chip's 1 uA reference into two gate lines. vtail is the gate of an NMOS diode of 4u/4u, and every NMOS current source in the mixer (the core's tail and the comparator's preamplifier tail) is a copy of it. vbp is the gate of a PMOS diode of 8u/4u fed by an NMOS copy, and the core's bleed sources and the DAC's unit sources copy it. An 11 kOhm rhigh from the diode's drain to vtail filters the line, and a 96 fF cap_cmim decouples the input node.
+The bias cell turns the chip's 1 uA reference into two gate lines. vtail is the gate of an NMOS diode of 4u/4u, and every NMOS current source in the mixer (the core's tail and the comparator's preamplifier tail) is a copy of it. vbp is the gate of a PMOS diode of 8u/4u fed by an NMOS copy, and the core's bleed sources and the DAC's unit sources copy it. The reference enters at ibias and reaches the NMOS diode's drain (node diode) through an NMOS switch (xswitch) that opens when pd is high. An 11 kOhm rhigh from diode to vtail filters the line, and a 96 fF cap_cmim decouples diode. Two long pulls hold vtail at vss and vbp at vdd while pd is high.
 
 .. list-table:: bias devices, schematic at tt, ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``
    :header-rows: 1
@@ -38,14 +38,14 @@ The bias cell turns the chip's 1 uA reference into two gate lines. vtail is the 
      - rhigh
      - w=0.5u l=3.3u, 11 kOhm
      - 
-     - 49 pA
-     - filters vtail and carries no DC current but the gates' leakage, so vtail equals the diode's drain
+     - 100 pA
+     - filters vtail and carries no DC current but the leakage of the gates and of xpullt, so vtail equals the diode's drain
    * - xcbias
      - cap_cmim
      - w=8u l=8u, 96 fF
      - 
      - 
-     - decouples ibias, which otherwise has a few fF behind a current source
+     - decouples the diode's drain, which otherwise has a few fF behind a current source
    * - xcopy
      - sg13_lv_nmos
      - w=3.3u l=4u
@@ -58,6 +58,30 @@ The bias cell turns the chip's 1 uA reference into two gate lines. vtail is the 
      - 14.9
      - 0.964 uA
      - the PMOS reference width that the bleed and the DAC count in
+   * - xswitch
+     - sg13_lv_nmos
+     - w=1u l=0.5u
+     - 1.5 (triode)
+     - 1.011 uA
+     - switch from ibias to diode, whose drain sits near 0.26 V, so an NMOS alone is well on; the length keeps the open pin's leakage low
+   * - xpdinvp, xpdinvn
+     - pmos, nmos
+     - w=0.6u, 0.3u, l=0.13u
+     - on, off
+     - 28 pA, 5.3 pA
+     - inverter from pd to pdb for the switch and xpullb, near minimum
+   * - xpullt
+     - sg13_lv_nmos
+     - w=0.3u l=1u
+     - off
+     - 51 pA
+     - holds vtail at vss while pd is high, long and narrow to keep its off leakage low
+   * - xpullb
+     - sg13_lv_pmos
+     - w=0.3u l=1u
+     - off
+     - 0.74 pA
+     - holds vbp at vdd while pd is high, as xpullt
 
 The bench current of 1.011 uA is the output of the mixer bench's PMOS mirror. The copy into the PMOS reference carries 0.964 uA, 5% below the diode, so every vbp copy runs at that fraction.
 
@@ -136,13 +160,13 @@ The load cell holds the two rhigh load resistors, 48 kOhm a side at tt, and the 
      - rhigh
      - w=2u l=16.86u each, 48 kOhm in series
      - 
-     - 4.171 uA
+     - 4.170 uA
      - 0.2 V of drop at tt, four segments for interleaving
    * - xrn1 to xrn4
      - rhigh
      - w=2u l=16.86u each, 48 kOhm in series
      - 
-     - 4.165 uA
+     - 4.164 uA
      - as xrp1 to xrp4
    * - xcifp, xcifn
      - cap_cmim
@@ -158,9 +182,9 @@ Each load carries the on quad device's 4.358 uA less the DAC's current into its 
 LO buffer
 ---------
 
-The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An input inverter drives two paths, one through an inverter and one through a transmission gate with about the same delay, so that b1 and b2 switch together in antiphase. The first circuit joined b1 and b2 with a weak keeper pair, which is removed (see the design failures). Equal inverter chains follow, and each output stage has a strong pull-up and a weak, long pull-down. lop and lon therefore rise fast and fall slowly, and cross near 0.74 vdd on both edges, so all four quad devices conduct through every edge and the pair's drains never see an open quad. The buffer is sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
+The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. Its input gate is a NOR of lo and pd, which inverts lo while pd is low, and drives two paths, one through an inverter and one through a transmission gate with about the same delay, so that b1 and b2 switch together in antiphase. The PMOS on lo sits next to the gate's output a, so the inner node i0 between the two series PMOS holds still while the LO runs. The first circuit joined b1 and b2 with a weak keeper pair, which is removed (see the design failures). Equal inverter chains follow, and each output stage has a strong pull-up and a weak, long pull-down. lop and lon therefore rise fast and fall slowly, and cross near 0.74 vdd on both edges, so all four quad devices conduct through every edge and the pair's drains never see an open quad. The buffer is sized for 22 fF per output, of which two quad gates take 7 fF of charge per edge.
 
-.. list-table:: lo_buffer devices, schematic at tt, lo low (a high, b1 low, b2 high, c1 high, c2 low, lop low, lon high), ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``, rerun without the keeper pair
+.. list-table:: lo_buffer devices, schematic at tt, lo and pd low (a high, b1 low, b2 high, c1 high, c2 low, lop low, lon high), ``signoff sim signoff/gopmix.toml operating_point --corner tt --schematic``
    :header-rows: 1
    :widths: 11 13 17 8 10 41
 
@@ -170,18 +194,30 @@ The LO buffer squares the 1 MHz LO into lop and lon for the quad's gates. An inp
      - State
      - I_D
      - Reason for the size
+   * - xi0pd
+     - sg13_lv_pmos
+     - w=0.8u l=0.13u
+     - on
+     - 59 pA
+     - series PMOS on pd at the supply. At 0.8u the delays from the LO's two edges to lop and lon match within 0.05 ns at tt
    * - xi0p
      - sg13_lv_pmos
-     - w=0.6u l=0.13u
+     - w=0.8u l=0.13u
      - on
-     - 38 pA
-     - input inverter near minimum, the 1 kOhm source sees about 2 fF
+     - 45 pA
+     - series PMOS on lo next to a, as xi0pd
    * - xi0n
      - sg13_lv_nmos
      - w=0.3u l=0.13u
      - off
      - 5.3 pA
-     - as xi0p
+     - pull-down on lo, minimum, so the 1 kOhm source sees about 2 fF
+   * - xi0npd
+     - sg13_lv_nmos
+     - w=0.3u l=0.13u
+     - off
+     - 5.3 pA
+     - pull-down on pd, as xi0n
    * - xi1p
      - sg13_lv_pmos
      - w=0.6u l=0.13u
@@ -292,12 +328,12 @@ The trim DAC has six binary-weighted bits of one PMOS unit source, copied from v
      - ifp
    * - 3
      - 8
-     - 48.40 nA
+     - 48.39 nA
      - 25.66
      - ifp
    * - 4
      - 16
-     - 96.79 nA
+     - 96.78 nA
      - 25.65
      - ifp
    * - 5
@@ -383,7 +419,7 @@ The comparator has a continuous-time preamplifier followed by a StrongARM latch.
      - sg13_lv_pmos
      - w=0.5u l=0.13u
      - on
-     - 14 to 25 pA
+     - 15 to 25 pA
      - precharge of outa, outb, da and db to vdd while not evaluating
    * - xia1p, xib1p / xia1n, xib1n
      - pmos / nmos
@@ -395,7 +431,7 @@ The comparator has a continuous-time preamplifier followed by a StrongARM latch.
      - pmos / nmos
      - w=0.3u / w=0.15u, l=0.13u
      - on / off
-     - 8.8, 14 pA / 3.3 pA
+     - 14, 8.8 pA / 3.3 pA
      - second isolating inverters, so that the NAND latch loads outa and outb equally
    * - xund1p, xund2p / xund1n, xund2n
      - pmos / nmos
@@ -419,7 +455,7 @@ The comparator has a continuous-time preamplifier followed by a StrongARM latch.
      - pmos, nmos
      - w=0.3u l=0.13u, output w=0.6u and 0.3u
      - 
-     - under 0.1 pA to 50 pA
+     - under 0.1 pA to 41 pA
      - NAND latch and output inverter, minimum logic
 
 With busy low, as with en low, the preamplifier carries only leakage (227 pA in xtail). The NAND latch's state at a DC operating point is arbitrary, and the run found opposite states with busy low and high.
@@ -455,7 +491,7 @@ cal_sar runs the offset search. It is written in SystemVerilog (``rtl/cal_sar.sv
      - the trial or final code, to the DAC's t5 to t0
    * - strobe
      - output
-     - the high phase of the gated clock in the 16 clocks of each bit's votes, after its settling
+     - the high phase of the gated clock in each bit's votes (9 to 16 clocks), after its settling
    * - busy
      - output
      - en and not done, which switches the comparator's preamplifier on
@@ -1821,7 +1857,7 @@ By event, the accepted points within 12 ns after each edge are the same in all t
 - A strobe takes about 195 points after its rise and 45 after its fall, with 4 iterations a point where a quiet edge takes 3. After the rise come the clock's own corners, the output bridge's 1 ns ramp into the strobe's kit buffer, the StrongARM's integration and regeneration (3 to 4.5 ns at ss), the self-timed stop (undecided, stop, halt, evaluate) and the precharge, each on nodes of 1 to 2 fF that switch in tens of ps; after the fall the arming chain. With the strobe kept from the comparator (the strobe line and its buffer still switching, a run to 22 us to learn from), a strobe window cost 4,400 iterations per us against 9,100, and a quiet one 2,200. So the comparator's own decision takes about half of a strobe's cost, the strobe's path through the bridge and buffer about a quarter, and the clock and the LO the rest.
 - Between edges the run keeps about 370 points per us, twice the 5 ns limit's 200, because the regrowth after an edge runs on past 12 ns.
 
-The pending list and these notes had put the rise of the run's time on the comparator's slower decisions after its resizing. The review's counts give 9% more points and 14% more time for the resizing, and the split above gives the comparator's decisions about a third of the whole run; the rest is the clock's, the LO's and the strobe path's edges, whose cost does not follow the comparator's size. The run was over its 2 min before the resizing.
+The split above gives the comparator's decisions about a third of the whole run. The rest goes to the edges of the clock, the LO and the strobe path, whose cost does not follow the comparator's size.
 
 Three attempts at the run's time, each on the extracted core at ss:
 
@@ -1831,23 +1867,11 @@ Three attempts at the run's time, each on the extracted core at ss:
 
 Runs to learn from, to 14 us, each against the same reference: the LO buffer's inner nodes at 10 fF (3% more iterations, slower edges take more points), the comparator's logic nodes at 5 fF (4.5% more), the strobe's kit buffer replaced by 1 Ohm (5% fewer), and a 10 ns step limit (4% fewer). None is a change to make: the first two load the circuit, the third removes a real buffer, and the plan keeps the 5 ns step because a coarser one brought back the stalls at LO edges.
 
-Not tried: a timeline that follows done, so that a run whose calibration ends early also ends early (the carrier, the trimmed window and the stop placed after done in the control script). After done the run still spends 58,400 iterations at ss, 29% of it, and 8 us of that waits for the latest done that the count allows.
-
 One mixer run at ss on the extracted core with the reshaped calibration and votes that end at 9 took 260.8 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, nothing else running, the extraction and the model load included), against the 2 min of the budget. The first sequence's run, rerun the same day from a copy of its ss run folder with nothing else running, took 390.9 s (ngspice alone), a third more. The 216 s recorded below for the first sequence came from an earlier day on the same machine, so its speed varies by more than half from day to day, and the figures to compare between days are the iterations. At that earlier day's speed the 200,823 iterations would take about 157 s. mixer_time stays in the pending list with these figures.
-
-``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2607 s on 8 cores for 6f17f43, the reshaped calibration, where tt seed 17 stopped at an LO edge and gopmix gave SIGNOFF FAIL (see the design failures), and 2707 s for 9850c59, the LO buffer without its keeper, which gave SIGNOFF PASS for both configurations (gopmix: spec 20 of 20 with the two new rows, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its 63 mixer runs took 204 to 357 s each (median 305 s) with 8 side by side, against 300 to 533 s (median 449 s) in the last run of the first sequence, and the logic bench 112 s. A third run, on 613109c, which adds these results and records, took 2624 s, gave SIGNOFF PASS for both configurations with the lock compared, and ``measure.results`` from it reproduced ``doc/results/signoff.csv`` byte for byte. In a fresh clone of that revision with an empty HOME, ``make test`` passed 99 tests in 21 s and ``make sim`` took 6 min 15 s with the CI run's nominal tt figures to the last digit (14.757 dB, 89.676 dB, 26.876 us, 18.529 uA). The whole CI stays over the 30 min aim, and mixer_time stays in the pending list.
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 
-The whole of ``.ci/run`` on a clean clone, with both configurations side by side and the three planted faults, took 2109 s of wall time on 8 cores, with another set of 63 mixer runs at the lowest priority beside it. The mixer runs of the models configuration took 2060 s of that, and the checks of the analog configuration (DRC, LVS, extraction, three core runs and two layout faults) report under a minute of their own time in all. The lock was not compared in that run, because the clean clone had no lock beside it. A second run on a later clean clone with the lock beside it and nothing else running took 2120 s, compared the lock, and gave the same figures in every row. With the model, logic and flow benches and all four planted faults, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 2044 s on 8 cores with nothing else running, and gave SIGNOFF PASS for both configurations. The run on the final commit took 1988 s, with the same figures in every row. The mixer rows gave the same figures as before, so the 63 mixer runs still set the time, and the new benches fit in the gaps of their last wave.
-
-On the repaired netlist (resized comparator, wire loads on every undrawn block, PMOS mirror as the mixer's bench current), ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3163 s on 8 cores with nothing else running and gave SIGNOFF PASS for both configurations (gopmix: spec 17 of 17, faults 4 of 4, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). Its spec check took 3085 s, and its 63 mixer runs took 259 to 448 s each (median 367 s, read from the run folders' file times) with 8 side by side, against 2 min each in the budget. The project's CI record gives 4724 s for an earlier run of the same netlist, whose load beside it is not known here. Where each run's time goes has not been counted; it is in the pending list as mixer_time.
-
-In a fresh clone of the same revision with an empty HOME, ``make sim`` (logic library, Verilog-A model, drawn core and the mixer at tt on one thread, with nothing else running) took 6 min 52 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make test`` passed its 75 tests.
-
-A second ``bash .ci/run`` on a clean clone of the revision whose later commits change only documents, results and pending text took 3326 s on 8 cores with nothing else running. It gave SIGNOFF PASS for both configurations and did not compare the lock, because that clone had no lock beside it; ``signoff lock`` in the working copy gives LOCK PASS. ``make results`` from it reproduced ``doc/results/signoff.csv`` byte for byte.
-
-With the logic bench fitting its own model, the decks as files and a second fault against logic_bench, ``bash .ci/run`` on a clean clone with the lock beside it and an empty HOME took 3962 s on 8 cores and gave SIGNOFF PASS for both configurations (gopmix: spec 18 of 18 with ripple_margin at 6.73, faults 5 of 5, lock; gilbert_core: DRC, LVS, extraction, spec, faults 2 of 2, lock). The mixer's figures are those of the run before to the last digit, while its 63 runs took 300 to 533 s each (median 449 s) against 259 to 448 s before on the same mixer netlist. The mixer deck and its cells did not change, so the machine most likely ran slower; its load was not measured. The logic bench took 164 s of it. In a fresh clone of the revision with its results and an empty HOME, ``make test`` passed 94 tests in 24 s, ``make sim`` took 8 min 22 s and printed the CI run's nominal tt figures to the last digit (14.757 dB, 88.829 dB, 41.876 us, 18.552 uA), and ``make datasheet`` left no difference in git. A second ``bash .ci/run`` on a clean clone of the revision that adds these records took 3945 s under the same conditions, gave SIGNOFF PASS for both configurations with the lock compared, and ``measure.results`` from it reproduced ``doc/results/signoff.csv`` byte for byte. After one parser of printed figures replaced three in the benches, a third run on a clean clone took 3281 s, gave SIGNOFF PASS for both configurations with the lock compared, and again reproduced the results file byte for byte. In a fresh clone of that revision with an empty HOME, ``make test`` passed 94 tests and ``make sim`` took 6 min 35 s with the same tt figures.
+The time of a whole CI run is recorded with each change as it lands, not in these notes.
 
 Design failures
 ===============

@@ -7,6 +7,15 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 set_power_activity -input_ports [get_ports lo_sense] -density 0.002 -duty 0.5
 set_power_activity -input_ports [get_ports en] -density 0 -duty 1
 set_power_activity -input_ports [get_ports decision] -density 0 -duty 0
+set_power_activity -input_ports [get_ports pd] -density 0 -duty 0
+
+# the tool gives tie cells the default activity
+foreach {tie level} {sg13g2_tiehi 1 sg13g2_tielo 0} {
+  set ties [get_cells -quiet -filter "ref_name == $tie" *]
+  if {[llength $ties] > 0} {
+    set_power_activity -pins [get_pins -of_objects $ties -filter "direction == output"] -density 0 -duty $level
+  }
+}
 
 # done is high and the lo is running, so the gate's enable is held low
 set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]

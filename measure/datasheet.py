@@ -302,6 +302,42 @@ def per_corner(results, name, configuration="gopmix"):
     return " | ".join(number(results.figure(name, corner, configuration)) for corner in CORNERS)
 
 
+def power_down(results):
+    seeds = {corner: results.samples("wake_time_seeds", corner) for corner in CORNERS}
+    count = len(seeds[CORNERS[0]])
+    run = "signoff run of signoff/gopmix.toml, mixer bench, extracted core"
+    worst_seed = {corner: max(seeds[corner], key=lambda entry: entry[1]) for corner in CORNERS}
+    text = ["", "## Power-down", "",
+            "pd high turns every analog current off. The bias cell opens the ibias pin from its diode and pulls "
+            "vtail to vss and vbp to vdd, so the core's tail and bleed sources, the trim DAC and the comparator's "
+            "preamplifier carry no current. The LO buffer's input gate takes pd, so lop and lon rest in one state "
+            "while the LO pin runs on, and cal_sar's clock is stopped at its pin. The IF outputs rest at vdd "
+            "through the loads. The trim code and done keep their values, so no search runs when pd falls.", "",
+            "The mixer bench raises pd 5 us after done, holds it high for 5 us and averages the supply current "
+            "over its last 2 us. The wake-up time runs from pd's fall until ifp - ifn, averaged over one LO "
+            "period, stays within 0.3 mV of the run's own value before power-down and the common mode within "
+            "5 mV of its own, up to the carrier's start 11 us after pd falls. A run that never settles prints "
+            f"those 11 us ({run}, nominal matching and {count} mismatch seeds a corner).", "",
+            "| Figure | tt | ss | ff |", "|---|---|---|---|",
+            f"| Supply current in power-down, nominal matching (uA) | {per_corner(results, 'mixer.powerdown_ua')} |",
+            f"| Wake-up time, nominal matching (us) | {per_corner(results, 'mixer.wake_time_us')} |",
+            "| Wake-up time of the differential output alone, and of the common mode alone, nominal matching "
+            "(us) | " + " | ".join(f"{number(results.figure('mixer.wake_diff_us', corner))}, "
+                                    f"{number(results.figure('mixer.wake_cm_us', corner))}" for corner in CORNERS)
+            + " |",
+            f"| Wake-up time, worst of {count} seeds (us), and its seed | "
+            + " | ".join(f"{number(value)}, seed {seed}" for seed, value in
+                         (worst_seed[corner] for corner in CORNERS)) + " |", "",
+            "cal_sar draws "
+            f"{number(results.figure('flow.current_powerdown_ua'))} uA in power-down with clk running at its pin, "
+            "from the stock flow's power report of the routed layout at the typical library (flow bench of the "
+            "same run). The co-simulated logic draws nothing in the mixer bench.", "",
+            "![Outputs through power-down and wake-up](figures/mixer_wake.png)", "",
+            "The plot shows the mixer run at tt of the same run, nominal matching (make plots), with each output "
+            "averaged over one LO period and the band around its value before power-down."]
+    return text
+
+
 def document(results, records, rows, crossings):
     model_run = "signoff run of signoff/gopmix.toml, model bench, nominal matching"
     text = [GENERATED, "", "# Gopmix datasheet", ""]
@@ -334,6 +370,8 @@ def document(results, records, rows, crossings):
              "| clk | input | 0 to vdd square, 16/3 MHz, edges 1/32 LO period after the LO edges | "
              "clock input of cal_sar, unbuffered |",
              "| en | input | 0 or vdd | low holds the trim code at 100000, a rising edge starts the calibration |",
+             "| pd | input | 0 or vdd | high powers the analog blocks down and stops cal_sar's clock, keeping the "
+             "code and done |",
              "| ifp, ifn | output | common mode " + " / ".join(
                  number(results.figure("core.if_cm_v", corner, "gilbert_core")) for corner in CORNERS)
              + " V at tt / ss / ff | 2 pF to ground each, the next stage |",
@@ -405,6 +443,9 @@ def document(results, records, rows, crossings):
                 f"{number(results.figure('flow.current_after_done_ua'))} uA | 0.5 uA |")
     text.append(f"| Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | "
                 f"{number(results.figure('mixer.supply_ua'))} uA | 36 uA limit |")
+
+    # power-down
+    text += power_down(results)
 
     # model
     text += ["", "## Verilog-A model", "",

@@ -1,15 +1,10 @@
 """Where a mixer run's time goes: ngspice's own counts by phase and by event.
 
-Takes the folder of a mixer run that signoff wrote (run.sp and cells.spice),
-writes counts.sp beside it and runs that copy on one thread. The copy stops
-every STOP_US, prints ngspice's counts (rusage) there and resumes, and writes
-the edges of the clock, the LO, the strobe and the decision at every accepted
-point. The counts between stops are summed over the phases that the run's own
-waveforms mark, and the accepted points are given to the last edge within
-EDGE_WINDOW before them. counts.sp reruns by hand in the folder
-(SPICE_USERINIT_DIR=../../../spice ngspice -b counts.sp).
+counts.sp, written beside the run's run.sp, keeps the deck's control script and its placement from done,
+and stops every STOP_US to print the counts (rusage). It reruns by hand in the run folder with
+SPICE_USERINIT_DIR=../../../spice ngspice -b counts.sp.
 
-    python -m measure.time_split build/mixer-counts/spec/mixer/ss
+    python -m measure.time_split build/mixer-counts/ss/spec/mixer/ss
 """
 
 import argparse
@@ -22,6 +17,8 @@ import time
 import numpy
 
 from measure import ngspice
+from measure.mixer_post import read_timeline
+from measure.spectrum import MeasurementError
 
 STOP_US = 0.25
 EDGE_WINDOW = 12e-9
@@ -37,27 +34,74 @@ COUNTS = {
     "iterations": "Transient iterations", "seconds": "Transient analysis time",
     "load_seconds": "Transient load time",
 }
+# the counted copy writes its own timeline, so that the plain run's files stay as they were
+TIMELINE = "counts_timeline.txt"
+STOP_CONDITION = re.compile(r"^stop\s+when\s+(\S+)\s*(>=|<=|>|<|=)\s*(\S+)$")
+LAST = "[length(time) - 1]"
+
+
+def condition(line):
+    """The deck's stop condition, tested on the last point of the run so far."""
+    match = STOP_CONDITION.match(line)
+    if match is None:
+        raise ngspice.SimulationError(f"cannot count around the stop '{line}'")
+    left, relation, right = match.groups()
+    right = right[2:] if right.startswith("$&") else right
+    return f"if {left}{LAST} {relation} {right}"
+
+
+def counted_run(command, stops, stop_us):
+    """The deck's run or resume as timed stops with the counts at each, up to one of the deck's own stops."""
+    lines = ["let counts_time = " + ("0" if command == "run" else f"time{LAST}"),
+             "let counts_halt = 0"]
+    advance = ["while counts_at <= counts_time", f"let counts_at = counts_at + {stop_us:g}u", "end",
+               "stop when time > $&counts_at"]
+    lines += advance + [command]
+    lines += ["while counts_halt < 0.5",
+              "let counts_last = counts_time", f"let counts_time = time{LAST}",
+              "echo COUNTS_AT $&counts_time", "rusage all"]
+    for line in stops:
+        lines += [condition(line), "let counts_halt = 1", "end"]
+    lines += ["if counts_time <= counts_last", "let counts_halt = 1", "end",
+              "if counts_halt < 0.5", "delete all", *stops, *advance, "resume", "end",
+              "end", "delete all", *stops]
+    return lines
 
 
 def counted_deck(run_sp, stop_us=STOP_US):
-    """The run's deck with a stop, its counts and a resume every stop_us, and the edges written out."""
+    """The run's deck with its control script kept and every run or resume split into counted stops."""
     text = pathlib.Path(run_sp).read_text()
-    match = re.search(r"^\.param t_stop=([0-9.]+)u", text, re.M)
-    if match is None:
-        raise ngspice.SimulationError(f"{run_sp}: no .param t_stop in microseconds")
-    t_stop = float(match.group(1))
-    vectors = " ".join(SAVED.values())
-    lines = [".control", f"save {vectors}"]
-    stops = [round(stop_us * index, 6) for index in range(1, int(t_stop / stop_us + 1e-9))]
-    for index, at in enumerate(stops):
-        lines += [f"stop when time > {at:g}u", "resume" if index else "run",
-                  f"echo COUNTS_AT {at:g}u", "rusage all", "delete all"]
-    lines += ["resume" if stops else "run", "echo COUNTS_AT end", "rusage all",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata edges.dat {vectors}", ".endc"]
-    text, found = re.subn(r"^\.control\b.*?^\.endc\b", lambda _: "\n".join(lines), text, flags=re.S | re.M)
-    if found != 1:
+    blocks = re.findall(r"^\.control\b.*?^\.endc\b", text, flags=re.S | re.M)
+    if len(blocks) != 1:
         raise ngspice.SimulationError(f"{run_sp}: no single .control block")
-    return text
+    vectors = " ".join(SAVED.values())
+    lines, stops, runs = ["let counts_at = 0"], [], 0
+    for line in blocks[0].splitlines()[1:-1]:
+        command = line.strip()
+        word = command.split()[0].lower() if command else ""
+        if word == "save":
+            saved = command.split()[1:]
+            lines.append("save " + " ".join(saved + [vector for vector in SAVED.values() if vector not in saved]))
+        elif word == "stop":
+            condition(command)
+            stops.append(command)
+            lines.append(command)
+        elif command.lower() == "delete all":
+            stops = []
+            lines.append(command)
+        elif command.lower() in ("run", "resume"):
+            runs += 1
+            lines += counted_run(command.lower(), stops, stop_us)
+        elif word == "wrdata" or command.startswith("set wr_"):
+            continue
+        else:
+            lines.append(line.replace("timeline.txt", TIMELINE))
+    if not runs:
+        raise ngspice.SimulationError(f"{run_sp}: the control block holds no run")
+    lines += ["echo COUNTS_AT end", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata edges.dat {vectors}"]
+    block = "\n".join([".control", *lines, ".endc"])
+    return text.replace(blocks[0], block)
 
 
 def read_counts(log):
@@ -71,7 +115,10 @@ def read_counts(log):
             if match is None:
                 raise ngspice.SimulationError(f"no '{label}' in the counts at {at}")
             values[name] = float(match.group(1))
-        rows.append((float(at[:-1]) * 1e-6 if at != "end" else numpy.inf, values))
+        try:
+            rows.append((numpy.inf if at == "end" else float(at), values))
+        except ValueError:
+            raise ngspice.SimulationError(f"the counts stop at an unreadable time '{at}'") from None
     if not rows or rows[-1][0] != numpy.inf:
         raise ngspice.SimulationError("the run's counts end before the run")
     return rows
@@ -89,16 +136,18 @@ def crossings(time, wave, level):
     return time[index], high[index]
 
 
-def phases(time, waves, vdd):
-    """The run's phases from its own waveforms: before en, wait, each bit's settling and strobes, after done."""
+def phases(time, waves, vdd, instants):
+    """The run's phases: before en, wait and each bit from its own waveforms, then the deck's timeline from done."""
     en, _ = crossings(time, waves["en"], vdd / 2)
     done, done_high = crossings(time, waves["done"], vdd / 2)
     strobes, strobe_high = crossings(time, waves["strobe"], vdd / 2)
     clocks, clock_high = crossings(time, waves["clk"], vdd / 2)
     if not len(en):
         raise ngspice.SimulationError("en never rose")
+    if instants["done_seen"] and not done_high.any():
+        raise ngspice.SimulationError("the timeline has done_seen = 1, but done never rose in the run")
     t_en = en[0]
-    t_done = done[done_high][0] if done_high.any() else time[-1]
+    t_done = done[done_high][0] if instants["done_seen"] else time[-1]
     rises = strobes[strobe_high]
     # a burst of strobes is one bit's votes; a gap of more than two clocks ends it
     bursts = []
@@ -119,8 +168,17 @@ def phases(time, waves, vdd):
             start = first
         marks.append((f"bit {5 - index}", start, end))
         start = end
-    marks.append(("after done", start, time[-1]))
-    return marks, {"en_s": t_en, "done_s": t_done, "strobes": int(sum(len(b) for b in bursts))}
+
+    # after done, the deck's own instants
+    if not instants["done_seen"]:
+        marks.append(("without done", start, time[-1]))
+    else:
+        if not start <= instants["t_pd"] < instants["t_wake"] < instants["t_carrier"] < time[-1]:
+            raise ngspice.SimulationError("the timeline's pd, wake-up and carrier do not follow the bits in order")
+        marks += [("after done", start, instants["t_pd"]), ("power-down", instants["t_pd"], instants["t_wake"]),
+                  ("wake-up", instants["t_wake"], instants["t_carrier"]), ("carrier", instants["t_carrier"], time[-1])]
+    return marks, {"en_s": t_en, "done_s": t_done, "done_seen": bool(instants["done_seen"]),
+                   "strobes": int(sum(len(b) for b in bursts))}
 
 
 def split_by_phase(rows, marks):
@@ -163,8 +221,9 @@ def split_by_event(time, waves, marks, vdd):
 
 
 def report(folder, marks, info, by_phase, by_event, wall):
+    done = f"done {info['done_s'] * 1e6:.3f} us" if info["done_seen"] else "done never rose"
     lines = [f"run: {folder}", f"wall time {wall:.1f} s of one thread; en {info['en_s'] * 1e6:.3f} us, "
-             f"done {info['done_s'] * 1e6:.3f} us, {info['strobes']} strobes"]
+             f"{done}, {info['strobes']} strobes"]
     lines.append(f"{'phase':12s} {'from us':>8s} {'to us':>8s} {'accepted':>9s} {'per us':>7s} {'rejected':>9s} "
                  f"{'iterations':>11s} {'seconds':>8s}")
     total = dict.fromkeys(COUNTS, 0.0)
@@ -209,14 +268,14 @@ def main(argv=None):
             wall = json.loads((folder / "counts.json").read_text())["wall_s"]
         else:
             deck.write_text(counted_deck(folder / "run.sp", arguments.stop_us))
-            log = ngspice.run(deck, ngspice.signoff_environment(folder), outputs=("edges.dat",))
+            log = ngspice.run(deck, ngspice.signoff_environment(folder), outputs=("edges.dat", TIMELINE))
             wall = time.monotonic() - started
         rows = read_counts(log)
-    except (ngspice.SimulationError, OSError, KeyError, ValueError) as error:
+        moments, waves = read_edges(folder / "edges.dat")
+        marks, info = phases(moments, waves, vdd, read_timeline(folder / TIMELINE))
+    except (ngspice.SimulationError, MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"time_split: error: {error}", file=sys.stderr)
         return 1
-    moments, waves = read_edges(folder / "edges.dat")
-    marks, info = phases(moments, waves, vdd)
     by_phase = split_by_phase(rows, marks)
     by_event = split_by_event(moments, waves, marks, vdd)
     text, total = report(folder, marks, info, by_phase, by_event, wall)

@@ -1,6 +1,7 @@
 module cal_sar (
     input  logic       clk,
     input  logic       en,
+    input  logic       pd,
     input  logic       lo_sense,
     input  logic       decision,
     output logic [5:0] trim,
@@ -32,8 +33,8 @@ module cal_sar (
     endcase
   endfunction
 
-  logic       gated_clk;
-  logic       run_meta, run;
+  logic       clk_run, gated_clk;
+  logic       wake_n, run_meta, run;
 
   logic       lo_meta, lo_sync, lo_prev;
   logic [4:0] lo_timer;
@@ -68,16 +69,28 @@ module cal_sar (
   logic       certain;
 
   // sequencer clock
+  // pd stops the clock at the pin, ahead of the clock gate and its buffers.
   // once done, the code holds whether the lo runs or not, so no flop is clocked
+  clock_stop stop (
+      .clk    (clk),
+      .pd     (pd),
+      .clk_run(clk_run)
+  );
+
   clock_gate gate (
-      .clk      (clk),
+      .clk      (clk_run),
       .enable   (!done),
       .gated_clk(gated_clk)
   );
 
   // reset release
-  always_ff @(negedge gated_clk or negedge en)
-    if (!en) {run, run_meta} <= 2'b00;
+  // a power-down during the wait or the search starts it again once pd falls,
+  // while a power-down after done keeps the code. done changes only on a clock
+  // edge, and the clock is stopped while pd is high, so the reset cannot glitch.
+  assign wake_n = en & ~(pd & ~state.done);
+
+  always_ff @(negedge gated_clk or negedge wake_n)
+    if (!wake_n) {run, run_meta} <= 2'b00;
     else {run, run_meta} <= {run_meta, 1'b1};
 
   // lo watchdog
@@ -158,7 +171,7 @@ module cal_sar (
   assign window = state.searching & state.step[4];
   assign strobe = gated_clk & window;
   assign done = state.done;
-  assign busy = en & ~done;
+  assign busy = en & ~done & ~pd;
   assign trim = state.code;
 
 endmodule

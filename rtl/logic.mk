@@ -1,4 +1,4 @@
-LOGIC_SOURCES := rtl/cal_sar_cosim.sv rtl/cal_sar.sv rtl/clock_gate.sv
+LOGIC_SOURCES := rtl/cal_sar_cosim.sv rtl/cal_sar.sv rtl/clock_stop.sv rtl/clock_gate.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/cal_sar.so
 

@@ -82,8 +82,45 @@ def test_a_garbled_results_line_stops_the_datasheet(tmp_path):
         datasheet.Results(datasheet.read_csv(table))
 
 
+# power-down figures and rows for a committed sign-off run that predates them; never written into doc/results
+POWER_DOWN_FIGURES = {"mixer.powerdown_ua": (0.021, 0.004, 0.061), "mixer.wake_time_us": (2.9, 3.4, 2.2),
+                      "mixer.wake_diff_us": (1.2, 1.6, 0.8), "mixer.wake_cm_us": (2.9, 3.4, 2.2)}
+POWER_DOWN_ROWS = ("powerdown_current", "powerdown_current_corners", "wake_time", "wake_time_seeds",
+                   "logic_current_powerdown")
+
+
+def power_down_entries(wake_seeds=((1, 4.1), (2, 6.3)), missing=()):
+    """Results lines of the power-down rows and figures, as a sign-off run would give them."""
+    lines = [("row", "powerdown_current", "tt", "", 0.021), ("row", "logic_current_powerdown", "tt", "", 0.011),
+             ("figure", "flow.current_powerdown_ua", "tt", "", 0.011)]
+    for index, corner in enumerate(datasheet.CORNERS):
+        lines += [("row", "powerdown_current_corners", corner, "", POWER_DOWN_FIGURES["mixer.powerdown_ua"][index]),
+                  ("row", "wake_time", corner, "", POWER_DOWN_FIGURES["mixer.wake_time_us"][index])]
+        lines += [("figure", name, corner, "", values[index]) for name, values in POWER_DOWN_FIGURES.items()]
+        lines += [("row", "wake_time_seeds", corner, str(seed), value) for seed, value in wake_seeds]
+    return [{"configuration": "gopmix", "kind": kind, "name": name, "corner": corner, "seed": seed,
+             "value": str(value), "unit": ""} for kind, name, corner, seed, value in lines
+            if (name, corner) not in missing]
+
+
+def with_power_down(table):
+    extra = datasheet.Results(power_down_entries(wake_seeds=[(seed, 2.0 + 0.1 * seed) for seed in range(1, 21)]))
+    for key, value in extra.figures.items():
+        table.figures.setdefault(key, value)
+    for key, entries in extra.rows.items():
+        table.rows.setdefault(key, entries)
+    return table
+
+
+def power_down_specs():
+    specs = datasheet.read_specs((("gopmix", "signoff/gopmix.toml"),))
+    found = [(configuration, spec) for configuration, spec in specs if spec["name"] in POWER_DOWN_ROWS]
+    assert sorted(spec["name"] for _, spec in found) == sorted(POWER_DOWN_ROWS)
+    return found
+
+
 def committed_rows():
-    table = datasheet.Results(datasheet.read_csv("doc/results/signoff.csv"))
+    table = with_power_down(datasheet.Results(datasheet.read_csv("doc/results/signoff.csv")))
     specs = datasheet.read_specs((("gopmix", "signoff/gopmix.toml"), ("gilbert_core", "signoff/gilbert_core.toml")))
     # a row added after the committed sign-off run has no result until the next one
     specs = [(configuration, spec) for configuration, spec in specs if (configuration, spec["name"]) in table.rows]
@@ -146,3 +183,69 @@ def test_the_reset_test_and_the_logic_bench_name_their_own_runs():
     simulated = {row.name: row.simulated for row in rows}
     assert simulated["logic_reset"] == "RTL alone in Icarus"
     assert simulated["logic_bench"] == "RTL in Icarus against the model at tt"
+
+
+def row_line(table, name):
+    return next(line for line in table.splitlines() if f"({name})" in line or f"({name}, " in line)
+
+
+@pytest.mark.parametrize("wake_seeds", [((1, 4.1), (2, 6.3)), ((1, 6.3), (2, 4.1))])
+def test_the_power_down_rows_print_with_units_and_netlists(wake_seeds):
+    results = datasheet.Results(power_down_entries(wake_seeds))
+    table = datasheet.row_table(datasheet.judged_rows(results, power_down_specs(), {}))
+    assert row_line(table, "powerdown_current").endswith(
+        "| at most 0.08 uA | 0.021 uA |  |  | extracted core | met |")
+    assert row_line(table, "powerdown_current_corners").endswith(
+        "| reported | 0.021 uA | 0.004 uA | 0.061 uA | extracted core | reported |")
+    assert row_line(table, "wake_time").endswith(
+        "| at most 10 us | 2.90 us | 3.40 us | 2.20 us | extracted core | met |")
+    assert row_line(table, "wake_time_seeds, worst of 20 seeds").endswith(
+        "| at most 10 us | 6.30 us | 6.30 us | 6.30 us | extracted core | met |")
+    assert row_line(table, "logic_current_powerdown").endswith(
+        "| at most 0.02 uA | 0.011 uA |  |  | routed layout | met |")
+
+
+def test_a_wake_up_over_its_limit_is_unmet():
+    rows = datasheet.judged_rows(datasheet.Results(power_down_entries(((1, 4.1), (2, 11.0)))), power_down_specs(), {})
+    assert {row.name: row.status for row in rows}["wake_time_seeds"] == "unmet"
+
+
+@pytest.mark.parametrize("missing, message", [
+    (tuple(("wake_time_seeds", corner) for corner in datasheet.CORNERS), "row wake_time_seeds is missing"),
+    ((("powerdown_current", "tt"),), "row powerdown_current is missing"),
+    ((("logic_current_powerdown", "tt"),), "row logic_current_powerdown is missing"),
+])
+def test_a_missing_power_down_row_stops_the_datasheet(missing, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.judged_rows(datasheet.Results(power_down_entries(missing=missing)), power_down_specs(), {})
+
+
+def test_a_pending_power_down_row_needs_no_result():
+    results = datasheet.Results(power_down_entries(missing=(("logic_current_powerdown", "tt"),)))
+    rows = datasheet.judged_rows(results, power_down_specs(),
+                                 {"gopmix:spec:logic_current_powerdown": "the flow's power report in pd is not run"})
+    assert {row.name: row.status for row in rows}["logic_current_powerdown"] == "pending"
+
+
+def test_the_power_down_section_names_its_figures_and_runs():
+    table, rows = committed_rows()
+    records = datasheet.read_records("doc/results/records.csv")
+    crossings = sorted({corner for name, corner in records if name == "crossing.conv_gain_db"})
+    sheet = datasheet.document(table, records, rows, crossings)
+    section = sheet.split("## Power-down")[1].split("\n## ")[0]
+    assert "figures/mixer_wake.png" in section and "mixer bench, extracted core" in section
+    worst = [max(value for where, _, value in table.rows[("gopmix", "wake_time_seeds")] if where == corner)
+             for corner in datasheet.CORNERS]
+    line = next(line for line in section.splitlines() if line.startswith("| Wake-up time, worst of"))
+    assert [cell.split(",")[0] for cell in line.split(" | ")[1:]] == [datasheet.number(value) for value in worst]
+    assert f"{datasheet.number(table.figure('flow.current_powerdown_ua'))} uA in power-down" in section
+    assert "| pd | input |" in sheet
+
+
+@pytest.mark.parametrize("name", ["mixer.powerdown_ua", "mixer.wake_cm_us", "flow.current_powerdown_ua"])
+def test_a_datasheet_without_a_power_down_figure_stops(name):
+    table = with_power_down(datasheet.Results(datasheet.read_csv("doc/results/signoff.csv")))
+    datasheet.power_down(table)
+    del table.figures[("gopmix", name, "tt")]
+    with pytest.raises(datasheet.DatasheetError, match=f"{name} at tt is missing"):
+        datasheet.power_down(table)

@@ -12,6 +12,7 @@ The input pair runs in weak inversion with rhigh degeneration. A quad driven rai
  lo --> lo_buffer --lop, lon--+          trim_dac --------+       +--> comparator <-- strobe, busy
                               |             ^ trim[5:0]                   | decision
  clk, en --> cal_sar <-- lop -+-------------+-----------------------------+--> done
+ pd --> bias, lo_buffer, cal_sar (and through them the core, the DAC and the comparator)
 ```
 
 Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and the kit's rhigh and cap_cmim, sized in Python from simulated gm/ID tables. The calibration logic is synthesisable SystemVerilog, co-simulated in ngspice through d_cosim and Verilator. Its outputs reach the analog blocks through kit buffer cells.
@@ -78,20 +79,26 @@ The model bench fits the Verilog-A model from block runs at each corner and comp
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vdd vss ibias vtail vbp | NMOS diode on the 1 uA bench current (vtail), PMOS reference (vbp) |
+| bias | vdd vss pd ibias vtail vbp | NMOS diode on the 1 uA bench current (vtail), PMOS reference (vbp); in power-down the ibias pin is opened, vtail pulled to vss and vbp to vdd |
 | gilbert_core | vdd vss rfp rfn lop lon vtail vbp ifp ifn | 16 uA tail, rhigh degeneration, weak-inversion input pair, quad, PMOS bleed; drawn (`layout/gilbert_core.py`) |
 | gilbert_load | vdd vss ifp ifn | 48 kOhm rhigh loads, 3.35 pF cap_cmim across the outputs |
-| lo_buffer | vdd vss lo lop lon | splitter with two paths of equal delay for about 26 fF per output (the wire to the core's pins and the quad's gates), crossing near 0.77 vdd on both edges |
+| lo_buffer | vdd vss pd lo lop lon | input NOR of lo and pd, then a splitter with two paths of equal delay for about 26 fF per output (the wire to the core's pins and the quad's gates), crossing near 0.77 vdd on both edges |
 | trim_dac | vdd vss vbp t0 t1 t2 t3 t4 t5 ifp ifn | binary PMOS unit sources of 6.3 nA, a set bit steers into ifn |
 | comparator | vdd vss vtail busy inp inn strobe decision | weak-inversion preamplifier (6 uA, on while busy) with PMOS loads biased from the midpoint of their drains, self-timed StrongARM latch that precharges once decided, NAND latch |
-| cal_sar | clk en lo_sense decision trim[5:0] strobe busy done | successive approximation with 16-strobe majority votes, clock gated by done |
-| gopmix | vdd vss ibias rfp rfn lo clk en ifp ifn done | top level, connects the blocks with estimated loads for the wiring between blocks |
+| cal_sar | clk en pd lo_sense decision trim[5:0] strobe busy done | successive approximation with majority votes of up to 16 strobes, clock stopped by pd at its input and gated by done |
+| gopmix | vdd vss ibias rfp rfn lo clk en pd ifp ifn done | top level, connects the blocks with estimated loads for the wiring between blocks |
 
 The subcircuits are in `cells/`, the layout script of the core in `layout/`, the logic in `rtl/`, the measurement code of the benches (FFT, posts, plots) in `measure/`, the sizing scripts in `sizing/` and the benches in `benches/`. Every deck that a bench runs is a `.sp` file in `benches/`. A command bench (model, logic, ripple) writes a copy with its `.param` values set into its run folder beside the corner's `header.spice` and the cells, where `ngspice -b` reruns it by hand, and `measure/ngspice.py` starts every such run. The cells with their devices, the calibration sequence and the design failures met on the way are in `doc/design_notes.rst`. The review of the plan and the run that covers each finding are in `doc/design_review.rst`.
 
 ## Calibration
 
-While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and, side by side, for 4 LO periods seen through a synchroniser, so an LO that starts late does not restart the count of clocks. Each of the six bits then settles for a count of clocks scaled to its trial step (4 for the first bit, then 16, 13, 11, 8 and 6) and takes 16 strobes, whose phases fall evenly over three LO periods. More than 8 decisions that read 1 keep the bit set, fewer clear it, and exactly 8 ends the search at the trial code. done rises at most 186 clocks (34.9 us) after en when the LO runs at en, and within 50 us for an LO that starts up to 10 us after en; the logic's clock is then gated off, watchdog included. If the LO stops for 4 us during the search, the code goes back to 100000 and the search runs again once the LO returns; after done the code holds whether the LO runs or not.
+While en is low the code is held at 100000. After en rises, cal_sar waits 32 clocks of the 16/3 MHz clock and, side by side, for 4 LO periods seen through a synchroniser, so an LO that starts late does not restart the count of clocks. Each of the six bits then settles for a count of clocks scaled to its trial step (4 for the first bit, then 16, 13, 11, 8 and 6) and votes with up to 16 strobes, whose phases fall evenly over three LO periods. A vote ends as soon as 9 decisions agree, which keeps the bit set when they read 1 and clears it when they read 0. A vote that runs all 16 strobes to exactly 8 ends the search at the trial code. done rises at most 186 clocks (34.9 us) after en when the LO runs at en, and within 50 us for an LO that starts up to 10 us after en; the logic's clock is then gated off, watchdog included. If the LO stops for 4 us during the search, the code goes back to 100000 and the search runs again once the LO returns; after done the code holds whether the LO runs or not.
+
+## Power-down
+
+pd high turns every analog current off and keeps the trim code, so a sensor that measures in bursts wakes the mixer without calibrating it again. The bias cell opens the ibias pin from its diode and pulls vtail to vss and vbp to vdd, which turns off the core's tail and bleed sources, the trim DAC and the comparator's preamplifier. The LO buffer's input gate is a NOR of lo and pd, so lop and lon rest in one state while the LO pin runs on. The IF outputs then rest at vdd through the loads. In cal_sar, pd stops clk in one kit gate at the pin, ahead of the clock gate and every clock buffer, and holds busy and strobe low. done and the code keep their values, so no search runs after the wake-up. A power-down during the search starts it again from its wait once pd falls, and en rising during power-down starts the search after pd falls.
+
+The mixer bench holds pd high for 5 us after its trimmed window and prints the supply current averaged over the last 2 us of pd (powerdown_ua) and the wake-up time (wake_time_us), from pd falling until ifp - ifn, averaged over each LO period, stays within 0.3 mV of the run's own trimmed value and the common mode within 5 mV of its value before pd. The logic's share of the power-down current comes from the stock flow's power report of the routed cal_sar with clk running at its pin (logic_current_powerdown), because the co-simulated logic draws nothing.
 
 ## Use
 
@@ -103,7 +110,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 |---|---|
 | `make venv` | the pinned Python environment in `build/venv` (made by every target that needs it) |
 | `make test` | the tests of the measurement code |
-| `make sim CORNER=ss` | the whole mixer at one corner (tt by default): calibration, then the FFT of the IF output |
+| `make sim CORNER=ss` | the whole mixer at one corner (tt by default): calibration, power-down and wake-up, then the FFT of the IF output |
 | `make mixer-counts CORNER=ss` | one mixer run, then the same run again with ngspice's counts (points, rejections, iterations, time) by phase and by event (`measure/time_split.py`) |
 | `make mc SEEDS=20` | the mixer over fixed mismatch seeds, with the offset before and after calibration |
 | `make noise CORNER=tt` | the input-referred noise estimate |
@@ -122,7 +129,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make model-records CORNER=tt` | from the model fitted afresh: gain against carrier amplitude to 1 dB compression, two-tone IIP3, and the largest spur of a 1 ms spectrum of the IF output |
 | `make model-plots` | the model's figures in `doc/figures`, from the records at tt, ss and ff |
 | `make model-calibration` | the logic bench, then the calibration over the whole trim range in 0.1 mV steps, cal_sar in Icarus against the model that the bench fitted |
-| `make flow` | takes cal_sar through the stock OpenROAD flow of ihp-sg13g2 and prints its routing, slack and power after done |
+| `make flow` | takes cal_sar through the stock OpenROAD flow of ihp-sg13g2 and prints its routing, slack and power after done and in power-down |
 | `make results SIGNOFF_BUILD=build/signoff` | copies the figures of the last `signoff run` into `doc/results/signoff.csv` |
 | `make datasheet` | writes [the datasheet](doc/datasheet.md) from `doc/results/`; it stops if a figure that it needs is missing |
 
