@@ -566,7 +566,7 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
      - Connections
    * - xbias
      - bias
-     - ibias in, vtail and vbp out
+     - pd and ibias in, vtail and vbp out
    * - xcore
      - gilbert_core
      - rfp, rfn, lop, lon, vtail, vbp, ifp, ifn
@@ -575,7 +575,7 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
      - ifp, ifn
    * - xlo
      - lo_buffer
-     - lo in, lop and lon out
+     - pd and lo in, lop and lon out
    * - xdac
      - trim_dac
      - vbp, t0 to t5, ifp, ifn
@@ -584,7 +584,7 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
      - vtail, busy, strobe, ifp and ifn in, decision out
    * - xsar
      - cal_sar
-     - clk, en, lop as lo_sense, decision, t0 to t5, strobe, busy, done
+     - clk, en, pd, lop as lo_sense, decision, t0 to t5, strobe, busy, done
 
 .. list-table:: gopmix wire loads
    :header-rows: 1
@@ -596,6 +596,9 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
    * - lo, clk
      - from the chip's generators, about 300 um
      - 50 fF each
+   * - pd
+     - from the chip to the bias, the LO buffer and the logic, about 300 um
+     - 50 fF
    * - en, rfp, rfn
      - from the chip, to their first gate
      - 20 fF each
@@ -615,7 +618,7 @@ gopmix places the leaves and the estimated wire loads of the nets between them. 
      - between the logic and the analog blocks, 100 um
      - 15 fF each
 
-``benches/mixer.sp`` runs the whole mixer, calibration first and then the downconversion of the carrier, with the bench current from a PMOS mirror and 2 pF per output, and ``measure/mixer_post.py`` prints conv_gain_db, lo_rejection_db, cal_time_us, supply_ua, untrimmed_mv and trimmed_mv. ``benches/supply.sp`` prints the supply current by block after calibration at code 100000 (core_ua, bias_ua, lo_buffer_ua, dac_ua, comparator_ua, analog_ua) and if_cm_v. ``benches/ripple.py`` reruns the mixer netlist with mismatch on one group of devices at a time, ``benches/model.py`` fits the Verilog-A model against the transistors, and ``benches/operating_point.sp`` prints every device's drain current and gm/ID (``NAME_ua`` and ``NAME_gmid``, with the comparator's suffixed idle and busy). ``benches/mixer_late_lo.sp`` starts the LO 10 us after en and runs from the crossings configuration only.
+``benches/mixer.sp`` runs the whole mixer with the bench current from a PMOS mirror and 2 pF per output: the calibration, a power-down and its wake-up, then the downconversion of the carrier (see the mixer run's timeline). ``measure/mixer_post.py`` prints conv_gain_db, lo_rejection_db, cal_time_us, supply_ua, untrimmed_mv, untrimmed_early_mv, untrimmed_drift_mv, trimmed_mv, powerdown_ua, wake_time_us, wake_diff_us and wake_cm_us. ``benches/supply.sp`` prints the supply current by block after calibration at code 100000 (core_ua, bias_ua, lo_buffer_ua, dac_ua, comparator_ua, analog_ua) and if_cm_v. ``benches/ripple.py`` reruns the mixer netlist with mismatch on one group of devices at a time, ``benches/model.py`` fits the Verilog-A model against the transistors, and ``benches/operating_point.sp`` prints every device's drain current and gm/ID (``NAME_ua`` and ``NAME_gmid``, with the comparator's suffixed idle and busy). ``benches/mixer_late_lo.sp`` is the same deck with the LO starting 10 us after en, and runs from the crossings configuration only.
 
 Calibration sequence
 ====================
@@ -658,6 +661,10 @@ The search runs once after en rises. It waits for the preamplifier, the LO and t
      - During the search, 22 clocks (4.125 us) without an LO edge load the idle value, and hold it while the LO is missing. busy stays high.
      - while the LO is missing
      - the wait starts again from step 0 and needs four new LO rises
+   * - Power-down
+     - pd is high. clk stops at the logic's input, so no flop is clocked, and busy and strobe are low. Before done, pd clears run as en low does, and the state holds its idle value. After done, the state and the code hold.
+     - while pd is high
+     - pd falls. Before done, the release and the wait start again from step 0; after done nothing moves.
 
 The settling of each bit follows from the IF time constant at ss, about 0.69 us with the wcs load. The trial step of bit k is 2^k LSB (bit 4's trial moves the code by 16 LSB either way), and the step has settled to half an LSB after (k + 1) ln 2 time constants; 0.7 more is the margin. That gives 2.87, 2.40, 1.92, 1.44 and 0.96 us for bits 4 to 0, and the counts give 3.00, 2.44, 2.06, 1.50 and 1.13 us. Bit 5 has no trial step of its own, since the code holds 100000 from en, so its 4 clocks only separate the wait from the first strobe. The first circuit gave every bit 16 clocks (3 us).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. Once the whole specification was built and signed off, a clean clone's sign-off run, its netlists and the waveforms of its nominal and worst seeds were read, and the plan for power-down and the I/Q pair was read as well, which added the cases numbered W. Once the comparator's repair had landed, a clean clone's CI run was read with ngspice's own counts for one mixer run before and after the repair, the logs of all 63 mixer runs, the model bench's deck and mixer runs that CI does not make, which added the cases numbered X. No limit was eased.
+The architecture was reviewed before any circuit existed, by reading and hand calculation against the requirements, the plan and the locked limits. Each finding below was shown with a concrete failing case, and the plan was changed for each. A second reading of the plan and the specification added the cases numbered S. After the first circuit ran, its sign-off run and the waveforms of its worst seeds were read, and the revised plan was read again, which added the cases numbered V. Once the whole specification was built and signed off, a clean clone's sign-off run, its netlists and the waveforms of its nominal and worst seeds were read, and the plan for power-down and the I/Q pair was read as well, which added the cases numbered W. Once the comparator's repair had landed, a clean clone's CI run was read with ngspice's own counts for one mixer run before and after the repair, the logs of all 63 mixer runs, the model bench's deck and mixer runs that CI does not make, which added the cases numbered X. Once the calibration's reshaping had landed, the plan's power-down, I/Q pair and drawn blocks were read against the built cells, the logic and the measured run cost, which added the cases numbered Y. No limit was eased.
 
 The last column says what has run so far, and whether each run simulated the schematics or the extracted core.
 
@@ -214,3 +214,28 @@ The last column says what has run so far, and whether each run simulated the sch
      - medium
      - The block runs and the transistor reference carry the comparator and the DAC on the IF nodes.
      - Not built yet. It comes with the runs on any seed and allowed input.
+   * - Y1
+     - Drawn as the schematic stands, the DAC's stacks of eight series devices per unit and the comparator's fingers would take the mixer from 251 to about 744 MOS, about three times the cost per iteration, and CI past 120 min.
+     - high
+     - A device budget of at most 320 MOS instances for the whole mixer on its drawn leaves, each DAC unit one device, wide devices with as few fingers as matching allows, and the ss run's iterations recorded before and after each leaf is drawn.
+     - Not built yet. It comes with the drawn leaves.
+   * - Y2
+     - The power-down current left out the logic's clock: with the chip's clock running in power-down and stopped only at the clock gate, the routed cal_sar still draws about 0.135 uA in its clock gate's pin and the free clock's buffers, over the IP's 0.1 uA, while the co-simulated logic draws nothing.
+     - high
+     - pd stops clk at cal_sar's input in one kit gate that is the clk pin's only load, ahead of the clock gate and every clock buffer. The analog blocks' power-down current (mixer bench, at most 0.08 uA) and the logic's (flow bench, at most 0.02 uA) are two rows.
+     - PENDING_Y2
+   * - Y3
+     - Two cal_sar instances in one ngspice run share the d_cosim shim's record of the outputs, so each hides the other's output changes and the pair's done never rises.
+     - high
+     - One SystemVerilog top, cal_sar_pair, with both instances as one d_cosim instance.
+     - Not built yet. It comes with the I/Q pair.
+   * - Y4
+     - A divider that holds its state through a power-down comes back shifted by a quarter period for every lo4 rise that it missed, so I can become Q after a pd whose length is no multiple of four lo4 periods.
+     - medium
+     - pd resets the divider, the first lo4 rise after pd falls starts the I phase, and the datasheet states that rule.
+     - Not built yet. It comes with the I/Q pair.
+   * - Y5
+     - A supply row of 40 uA for the I/Q pair eases the IP's 36 uA, and a bias cell per path would add about 2 uA over it.
+     - medium
+     - The pair is held to 36 uA at tt with one bias cell, any static current of a wake-up boost included.
+     - Not built yet. It comes with the I/Q pair.

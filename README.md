@@ -133,7 +133,7 @@ On a fresh clone, `make test` and `make sim` do all the set-up: the first target
 | `make results SIGNOFF_BUILD=build/signoff` | copies the figures of the last `signoff run` into `doc/results/signoff.csv` |
 | `make datasheet` | writes [the datasheet](doc/datasheet.md) from `doc/results/`; it stops if a figure that it needs is missing |
 
-`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its comparator_loop bench opens the comparator preamplifier's common-mode loop at the load gates and prints its phase margin, its logic bench fits the model from its own block runs at tt and a transistor run of the worst mismatch seed's ripple, runs cal_sar in Icarus against it from no ripple to 1.5 times that seed's and searches the ripple at which the vote first leaves its dead band (ripple_margin), with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Five planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity, and by logic_bench, whose fit of the DAC stops on it), the IF capacitor ten times too large (caught by model_gain), the comparator's PMOS loads ten times too long (caught by comparator_stability, the phase margin of the preamplifier's common-mode loop), the kept bit judged without the decision that ends its vote (caught by logic_bench), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
+`bash .ci/run` installs the system packages it misses, builds the logic library and the Verilog-A model from source, runs `make test` (which builds `build/venv`), draws the core and runs `make lu_b`, then `signoff run` on every configuration in `signoff/` side by side, and prints the pending list. `signoff/gopmix.toml` (kind models) holds every row of the specification and simulates the extracted core. Its model bench fits the Verilog-A model at each corner, its comparator_loop bench opens the comparator preamplifier's common-mode loop at the load gates and prints its phase margin, its logic bench fits the model from its own block runs at tt and a transistor run of the worst mismatch seed's ripple, runs cal_sar in Icarus against it from no ripple to 1.5 times that seed's and searches the ripple at which the vote first leaves its dead band (ripple_margin), with the reset test beside it, and its flow bench runs the stock OpenROAD flow on cal_sar. Its mixer bench holds pd high for 5 us after the trimmed window and measures the power-down current and the wake-up on every corner and seed, and its flow bench reads cal_sar's current in power-down with clk running at its pin. Seven planted faults are rerun: bit 3 of the trim DAC crossed (caught by dac_polarity, and by logic_bench, whose fit of the DAC stops on it), the IF capacitor ten times too large (caught by model_gain), the comparator's PMOS loads ten times too long (caught by comparator_stability, the phase margin of the preamplifier's common-mode loop), the kept bit judged without the decision that ends its vote (caught by logic_bench), the bias cell's pd pin tied low at the top level (caught by powerdown_current), the clock gate fed from clk in place of the clock stop's output (caught by logic_reset, whose power-down during a search must clock no flip-flop), and the core's substrate ties left out (caught by the analog configuration's DRC and by `make lu_b`). `signoff/gilbert_core.toml` (kind analog) holds the core alone, with DRC, LVS, extraction and core_conversion_gain at every corner.
 
 ## Layout rules of the project's own
 
