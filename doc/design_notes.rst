@@ -1741,9 +1741,11 @@ The sum tone is the largest product in the 1 ms spectrum, attenuated only by the
 Stock flow of cal_sar
 ---------------------
 
-``flow/flow.py`` (``make flow``, bench flow) takes cal_sar with the kit's clock gate sg13g2_lgcp_1 through OpenROAD-flow-scripts on ihp-sg13g2 with sg13g2_stdcell, from the RTL to a routed and filled layout in ``build/flow``. Timing uses the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate on early and late paths and 0.1 ns of hold margin. decision is timed against clk, arriving up to 75 ns after the rising edge and captured on the falling edge. en clears its reset synchroniser at once and lo_sense enters a three-flop synchroniser, so both are false paths. trim, busy and done have 37.5 ns output delays and 10 fF loads, and every input is driven by sg13g2_buf_1.
+``flow/flow.py`` (``make flow``, bench flow) takes cal_sar with the kit's clock gate sg13g2_lgcp_1 and its clock stop, one sg13g2_and2_1 with pd inverted by sg13g2_inv_1, through OpenROAD-flow-scripts on ihp-sg13g2 with sg13g2_stdcell, from the RTL to a routed and filled layout in ``build/flow``. Timing uses the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate on early and late paths and 0.05 ns of hold margin. decision is timed against clk, arriving up to 75 ns after the rising edge and captured on the falling edge. en and pd clear the reset synchroniser at once and are released through it, and lo_sense enters a three-flop synchroniser, so all three are false paths. trim, busy and done have 37.5 ns output delays and 10 fF loads, and every input is driven by sg13g2_buf_1. The script fails unless the clk port drives exactly one pin, the clock stop's, and the clock stop drives the clock gate alone (through clock buffers at most).
 
-.. list-table:: stock flow (bench flow of the CI run's ``signoff run signoff/gopmix.toml``, routed layout)
+Synthesis maps for area, and drive-2 logic cells, port buffers and the clock tree's dummy loads are left out, because the block runs at 16/3 MHz with about 16 ns of setup slack and everything it holds leaks in power-down.
+
+.. list-table:: stock flow (bench flow, ``signoff sim signoff/gopmix.toml flow``, routed layout)
    :header-rows: 1
 
    * - Figure
@@ -1751,19 +1753,31 @@ Stock flow of cal_sar
    * - routing violations (``detailedroute__route__drc_errors``)
      - 0
    * - worst setup slack, slow corner (ns)
-     - 16.59
+     - 16.58
    * - worst hold slack, fast corner (ns)
-     - 0.132
+     - 0.0697
    * - power after done, typical library 1.2 V 25 C (uW)
-     - 0.162 (4.79 with the watchdog on the free clock)
+     - 0.286 (0.162 before the clock stop, 4.79 with the watchdog on the free clock)
    * - current after done (uA), row logic_current_after_done
-     - 0.135 (3.99)
-   * - cells, flip-flops (first flow run, before the sequencer's struct)
-     - 259, 34
-   * - stock flow run time on 2 cores (s)
-     - 92 to 110
+     - 0.238 (0.135, 3.99)
+   * - power in power-down, typical library (nW)
+     - 43.85, all of it leakage
+   * - current in power-down (uA), row logic_current_powerdown
+     - 0.0365, against at most 0.02
+   * - cells (fillers left out), flip-flops
+     - 316, 34
 
-The power after done comes from OpenSTA on the final database and parasitics, with lo_sense toggling at 1 MHz, en and decision static and the clock gate's enable low, which gives the gated clock and all 34 flops zero activity, so only the gate's clock pin and the free clock's buffers switch. The watchdog's eight flops ran on the free clock until the calibration's reshaping and took 3.01 uW of the 4.79 uW then.
+The power after done comes from OpenSTA on the final database and parasitics, with lo_sense toggling at 1 MHz, en and decision static, pd low and the clock gate's enable low, which gives the gated clock and all 34 flops zero activity, so only the clock stop, the gate's clock pin and the buffers between them switch. The watchdog's eight flops ran on the free clock until the calibration's reshaping and took 3.01 uW of the 4.79 uW then. The figure rose from 0.135 to 0.238 uA with the clock stop. Before it, the clk port drove the clock gate's clock pin, and the report charged that net's switching to no cell, because a port drives it. The stop gate now drives it, so its switching counts, with the gate's own internal power. Of the rise, the gate itself is real extra power, while the net's share was always drawn from the chip's clock.
+
+In power-down the report takes pd high, clk toggling at 16/3 MHz at its pin, lo_sense high (the LO buffer holds lop high in power-down), en high and decision low, with done high and then low; done high is the worse by 0.04 nW. The stop gate's output stays low, so nothing switches behind it, and the report holds no switching or internal power: the 43.85 nW are the leakage of the whole block. The 34 flip-flops (sg13g2_dfrbpq_1) leak 16.93 nW of it, the synthesised logic 22.97 nW, and the clock tree, clock gate, stop gate and buffers the rest. The row's 0.02 uA is 24 nW at 1.2 V, so the flip-flops alone take 70% of it.
+
+Three attempts at the power-down current, each a whole flow run:
+
+1. The clock stopped by sg13g2_and2_1 with pd inverted, on the stock flow's settings: 0.04309 uA, all of it leakage (51.71 nW, 344 cells).
+2. The clock stopped by sg13g2_nor2b_1 (pd on its plain input, clk on its inverted one): 0.1139 uA, because the gate's inner inverter toggles with clk. Not kept.
+3. The and2 form with area-oriented synthesis (ABC area mapping), no drive-2 logic cells, no port buffers, no dummy loads in the clock tree and 0.05 ns of hold margin: 0.03654 uA (43.85 nW, 316 cells). Kept. The same settings with speed mapping gave 0.04006 uA, and the flow's power recovery stops in global routing with two timing corners (STA-0103), so it was not used.
+
+The row stays in the pending list with 0.0365 uA. The analog blocks draw 0.0086 uA in power-down at tt (mixer bench), so the whole IP draws about 0.045 uA in power-down, within its 0.1 uA, while the logic's share of the split is missed.
 
 Logic bench and reset test
 --------------------------
