@@ -672,6 +672,30 @@ A search without a tie takes at most 2 + 30 + 58 + 6 x 16 = 186 falling clocks f
 
 Ending a vote at 9 is a change from the plan, which gives every bit 16 strobes. The bit and the tie rule come out as from 16 decisions: 9 of one kind leave at most 7 of the other, so the count can neither cross 8 the other way nor end at 8. Far from the trip point, where the ripple does not reach the threshold, every decision agrees and the vote ends after 9 strobes; near it, the ripple dithers the decisions and the vote runs longer. The strobes are the costliest events of the mixer run (see the run time), and the comparator and its kicks rest for the strobes saved. The logic bench reads the decisions that cal_sar took at each falling clock edge and checks that every window ends where this rule ends it.
 
+Power-down
+==========
+
+pd high turns every analog current off and keeps the trim code, so a sensor that measures in bursts wakes the mixer without a new calibration. The chip's clock keeps running in power-down, and so does its LO.
+
+.. list-table:: the cells in power-down
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cell
+     - In power-down
+   * - bias
+     - xswitch opens the ibias pin from the diode's drain, so the chip's reference pulls the open pin to vdd and carries only leakage. xpullt holds vtail at vss, which turns off the core's tail and the comparator's preamplifier tail, and xpullb holds vbp at vdd, which turns off the bleed sources and the DAC's units.
+   * - lo_buffer
+     - The input gate is a NOR of lo and pd, so a rests low, lop high and lon low, and the LO pin moves only the NOR's two lo gates. The quad then rests with lop's pair on and no tail current to steer.
+   * - gilbert_core, gilbert_load, trim_dac
+     - No current flows, so the loads pull ifp and ifn to vdd, a defined level for the next stage.
+   * - comparator
+     - busy is low and vtail at vss, so the preamplifier is off, and the strobe stays low.
+   * - cal_sar
+     - The clock stop (one kit gate, the clk pin's only load) holds the clock low ahead of the clock gate, so no flop is clocked, and busy and strobe are low. A power-down after done keeps done and the code; one during the wait or the search clears run, and the search starts again from its wait once pd falls. en rising during power-down starts the search after pd falls.
+
+When pd falls, the switch closes and the bench current charges vtail first: at ss it is within 2 mV of its value before the power-down 0.52 us after pd falls. vbp follows as the PMOS reference's copy turns on and pulls it down onto the bleed and DAC gates, within 2 mV after 2.79 us. While the tail is up and the bleed is not, the whole pair current flows through the loads, and the output common mode dips from 0.80 V to 0.57 V near 1 us before it recovers with the IF time constant. At ss and nominal matching the differential output is within 0.3 mV of its trimmed value 1.64 us after pd falls and the common mode within 5 mV after 3.36 us, so the common mode sets the wake-up time (a rerun of the ss mixer run at nominal matching with vtail, vbp and the bias cell's nodes saved, extracted core).
+
 Records
 =======
 
@@ -1352,6 +1376,41 @@ The first CI run of the reshaped calibration (``bash .ci/run`` on a clean clone 
 
 On the same draws the shorter settling and the shorter votes moved three seeds by more than 0.05 mV after calibration, each toward zero (ss seed 3 from 0.578 to 0.047 mV, ss seed 19 from 0.548 to 0.084 mV, tt seed 12 from 1.256 to 0.69 mV), and left every other seed within 0.05 mV of its old result. No seed left the residual budget of 3.2 mV or the stretch row's 3 mV in either run, and every seed that starts above 3.2 mV ends inside it. The new draw's worst seed is seed 20 at every corner (1.68 to 1.71 mV at tt, ending 0.04 mV further from zero than it started): its comparator and DAC draws are new, and its LO rejection of 42.8 dB at tt, the lowest of the seeds, gives it the largest ripple and so the widest tie band of the vote, beside its comparator's own offset, which the calibration nulls by design. The rise of the mean and the worst after calibration therefore comes with the new draw and not with the sequence: the run on the old draws shows the sequence alone. Enable to done ranged from 26.88 to 31.38 us at tt, 22.19 to 31.19 us at ss and 9.63 to 31.19 us at ff over the 21 runs of each corner, against the count's 34.75 us.
 
+Calibration with the power-down
+-------------------------------
+
+The CI run of the netlist with the power-down (``bash .ci/run`` on a clean clone, empty HOME, the lock beside it) completed all 63 mixer runs. The bias cell's five new devices come first in gopmix, and the kit draws mismatch with agauss in instance order, so every seed of every block has a new draw and the seeds do not compare one to one with the run before.
+
+.. list-table:: offset at the output, magnitudes in mV, and wake-up, extracted core, 20 seeds a corner (mixer bench of the CI run)
+   :header-rows: 1
+
+   * - Corner
+     - Before, mean / worst (seed)
+     - After, mean / worst (seed)
+     - Ends further from zero (seeds)
+     - Wake-up, nominal / worst seed (us)
+   * - tt
+     - 1.72 / 4.35 (13)
+     - 0.53 / 1.20 (15)
+     - 3 of 20 (4, 7, 15)
+     - 3.14 / 3.52 (11)
+   * - ss
+     - 2.42 / 6.35 (13)
+     - 0.43 / 1.31 (5)
+     - 0 of 20
+     - 3.36 / 4.32 (16)
+   * - ff
+     - 1.10 / 2.67 (13)
+     - 0.83 / 1.58 (3)
+     - 7 of 20 (1, 3, 4, 7, 10, 15, 17)
+     - 3.02 / 3.06 (9 and 15)
+
+Every seed ends within the residual budget of 3.2 mV and the stretch row's 3 mV, and every seed that starts above 3.2 mV ends inside it. Of the 60 seeds 10 end further from zero than they started, by up to 0.91 mV (ff seed 4, from 0.49 to 1.40 mV), against 8 by up to 0.58 mV on the draw before; the calibration sequence's analysis expects 9 to 14 from the comparator's own offset alone. The signed residuals after calibration spread with a standard deviation of 0.59, 0.55 and 0.92 mV at tt, ss and ff around means of +0.19, +0.12 and -0.01 mV. ff seeds 3 and 4, the worst, start at -1.11 and -0.49 mV: bit 5's vote clears the top bit, so the code's first trial takes the output to about -7.5 mV, and the search climbs back and stops at -1.58 and -1.40 mV, where the comparator's decisions balance. At ff the comparator's offset (0.57 mV sigma on its bench) and the vote's tie band under the largest LO-rate ripple of the three corners (LO rejection 30 to 39 dB for the wrong-way seeds) add up to that spread, which the plan leaves in the residual by design; halving it needs the comparator's offset taken out by swapping its inputs for half of each vote, or twice the strobes per vote. Neither is built.
+
+The slowest wake-up, ss seed 16 (5.4 mV before calibration, 0.81 mV after), is set by its differential output (4.32 us, the common mode 3.43 us): while vtail is up and vbp is not, the tail's whole current crosses the loads through the pair's mismatch, and the output swings by about 4 mV before the bleed returns. Over the 60 seeds the wake-up takes 2.99 to 4.32 us, within the 5 us target, and the power-down current at tt 0.0079 to 0.0092 uA. At ff the analog blocks leak 0.456 to 0.483 uA in power-down at 85 C, reported only.
+
+Enable to done ranged from 26.94 to 31.81 us at tt, 9.69 to 30.69 us at ss and 19.44 to 31.25 us at ff over the 21 runs of each corner. The two untrimmed windows differ by at most 0.076, 0.192 and 0.052 mV at tt, ss and ff, the largest on ss seed 13, the largest offset (6.35 mV). On that seed the output still settles from the held LO's operating point with a time constant of about 0.68 us before en (5.46 mV at 2.5 us, 6.35 mV at the end), so about 0.2 mV of that decay is left when the early window opens at 3.5 us, and en's rise moves the offset by about 1.1 mV for about 2.5 us (see the mixer run's timeline); the later window, untrimmed_mv, starts 6.5 us after the operating point, where under 0.01 mV of the decay is left.
+
 Crossings
 ---------
 
@@ -1498,7 +1557,7 @@ Every row holds at every crossing on the repaired netlist. The gain moved by at 
 
 Every bench of the second table, noise included, simulates the extracted core with the comparator without memory and the resized LO buffer, the netlist that is signed off. An earlier run of the same points with the first comparator gave the same gains within 0.01 dB and LO rejections within 1.1 dB. On the final netlist the late LO at ss gave 18.62 dB, 0.52 mV before and 0.11 mV after calibration, and done 52.19 us after en. On the repaired netlist (resized comparator, wire loads on every undrawn block) the late LO at ss (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 6.1 min of one thread) gave 18.622 dB, 85.8 dB of LO rejection, 0.525 mV before and 0.116 mV after calibration, 17.14 uA, and done 52.19 us after en.
 
-With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. With the reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its step, votes that end at 9 agreeing decisions), the same run (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 5.6 min of one thread beside three other runs) gave 18.622 dB, 85.7 dB of LO rejection, 0.514 mV before and 0.116 mV after calibration, 17.14 uA, and done 34.75 us after en, 24.75 us after the LO starts. With the LO buffer's keeper pair removed as well (the netlist signed off), the same run gave 18.622 dB, 85.2 dB, 0.513 mV before and 0.117 mV after calibration, 17.13 uA and again done 34.75 us after en.
+With the LO starting 10 us after en at ss, done waits for the LO and rises 52.19 us after en. The offset after calibration is 0.318 mV at nominal matching and 0.19, 0.37 and 0.14 mV for seeds 1 to 3 (0.46, 1.68 and 0.65 mV before). The enable-to-done time is listed under the design failures. With the reshaped calibration (the wait's clocks and LO rises side by side, each bit's settling scaled to its step, votes that end at 9 agreeing decisions), the same run (``signoff sim crossings/crossings.toml mixer_late_lo --corner ss``, extracted core, 5.6 min of one thread beside three other runs) gave 18.622 dB, 85.7 dB of LO rejection, 0.514 mV before and 0.116 mV after calibration, 17.14 uA, and done 34.75 us after en, 24.75 us after the LO starts. With the LO buffer's keeper pair removed as well (the netlist signed off), the same run gave 18.622 dB, 85.2 dB, 0.513 mV before and 0.117 mV after calibration, 17.13 uA and again done 34.75 us after en. With the power-down in the cells and the deck (the timeline placed from done, en at 3 us and the LO at 13 us), the same run gave 18.62 dB, 96.3 dB, 0.117 mV after calibration, 17.13 uA, done 34.63 us after en, 0.095 nA in power-down and a wake-up of 3.36 us. Its untrimmed windows, counted from en, now fall before the LO starts and read the held state (0.320 mV).
 
 The block benches ran at the same four crossings on the schematic, at nominal matching, with the comparator without memory (``make crossings``, the blocks step). Each block bench takes its IF common mode and load resistance from the supply, so at 1.08 V every crossing uses the ss values (0.79 V and 69.9 kOhm). The trim DAC's step in mV therefore reads high at the fast crossings, and its current steps are the figures to compare.
 
@@ -1785,21 +1844,21 @@ Logic bench and reset test
 ``benches/logic.py`` (bench logic, tt) compiles the RTL files of the mixer bench's Verilator library with iverilog into its run folder and runs cal_sar under d_cosim (``simulation="ivlng"``) against gopmix_mixer with the carrier muted and gopmix_comparator. The LO and clock are the mixer bench's sources. The bench lists bias, gilbert_core, gilbert_load, lo_buffer and trim_dac as its cells, so signoff hands it the tt header and their netlist (the extracted core and the other cells' schematics), and it fits the model itself before any case runs:
 
 - ``benches/model_blocks.sp``, the model bench's block deck, gives r_load, c_if, i_lsb, the DAC's sign and the other parameters through the same fit as the model bench. A DAC whose bits move their current in different directions stops the fit, and the bench counts it as a failure.
-- ``benches/model_mixer.sp`` runs the transistors of mismatch seed 7 (the kit's mismatch sections and ``seed=7`` in place of the nominal header, carrier muted) beside the model with i_ripple at 1 uA. The transistors' differential output over 10 to 20 us, less its mean, is fitted by least squares to the model's unit ripple, and the scale is the model's i_ripple. Seed 7 has the largest ripple of seeds 1 to 20 of this deck at tt (10.84 mV peak to peak, the others 0.2 to 7.9 mV, a scan of the same deck by hand), and the fit leaves 3% of the ripple's rms.
+- ``benches/model_mixer.sp`` runs the transistors of mismatch seed 16 (the kit's mismatch sections and ``seed=16`` in place of the nominal header, carrier muted) beside the model with i_ripple at 1 uA. The transistors' differential output over 10 to 20 us, less its mean, is fitted by least squares to the model's unit ripple, and the scale is the model's i_ripple. Seed 16 has the largest ripple of seeds 1 to 20 of this deck at tt on the netlist with the power-down (16.35 mV peak to peak, the others 0.33 to 9.17 mV, a scan with the bench's own fit; see the design failures for the seed it replaced), and the fit leaves 2.7% of the ripple's rms.
 
 Every case is a copy of ``benches/logic.sp`` in a folder of its own, with the fitted values and the case's stimulus set as ``.param`` lines (en as a pulse, the offset as a staircase that steps while en is low, the LO gated by three times), so each reruns by hand there. Icarus allows one instance per ngspice process, so a sweep chains its searches in one transient with en rising every 39 us (39 LO and 208 clock periods). The offset is a source in series with the comparator's input. The ideal code replays the vote from the 16 ripple values that cal_sar samples, taken from a run at code 100000 at the same ripple: more than 8 keeps the bit, fewer clears it, and 8 ends the search at the trial code. Every search inside the trim range must end within the larger of the tie band and one LSB, because a kept bit leaves the residual on the positive side.
 
-The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple before the calibration's reshaping, none in the CI run after it, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
+The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Three cases of the power-down follow: pd high for 5 us after done (42 to 47 us), during bit 4's votes (17 to 22 us), and from 1 us before en to 6 us after it. The first must leave done, the code and the strobe unchanged through the power-down and the wake-up, and the other two must hold busy low, the code at 100000 and the strobe still while pd is high, then run a whole search from the wait once pd falls, within the sequence's count of clocks and to the ideal code. Beyond them the margin search raises the ripple (2, 4, 8, 16 and 32 times, then three halvings of the ratio between the last level that holds and the first that fails) until a search inside the trim range ends further from zero than the vote's dead band in the offset budget (1.4 mV at tt), and prints that level as ripple_margin. A larger ripple on the worst seed lowers it in proportion, and a vote whose tie band grows faster with the ripple (fewer strobes, or phases that do not pair up) lowers it too. Above 1.5 times the seed's ripple the margin search judges only the residual: a search whose final code differs from the vote's replay is printed and not counted, because at those levels a sample near the band's edge can differ from the ripple run's by more than the 0.02 mV decision margin, most likely through the sweep runs' 50 ns step, which was not isolated (1 such search of 73 at twice the ripple before the calibration's reshaping, none in the CI run after it, each ending inside the band). The other new figures move with their own slips: the fitted r_load, c_if and i_lsb with the load, capacitor and DAC cells, fit_i_ripple_ua and seed_ripple_pp_mv with the core's mismatch and the IF pole, ripple_fit_error with a ripple whose shape the model's commutated square wave does not follow (an LO duty cycle away from half, say), and time_reversals with the solver's rejected steps near the bridges' events.
 
-.. list-table:: logic bench (``signoff sim signoff/gopmix.toml logic --corner tt``, RTL in Icarus against the model fitted at tt from the extracted core and the other cells' schematics)
+.. list-table:: logic bench (bench logic of the CI run with the power-down, RTL in Icarus against the model fitted at tt from the extracted core and the other cells' schematics)
    :header-rows: 1
 
    * - Case or figure
      - Result
    * - fitted model
-     - r_load 48.09 kOhm, c_if 3.300 pF, i_lsb 5.989 nA with a set bit into ifn, i_ripple 0.207 uA (seed 7, 10.84 mV peak to peak on the transistors, 10.75 mV on the model)
+     - r_load 48.09 kOhm, c_if 3.300 pF, i_lsb 5.989 nA with a set bit into ifn, i_ripple 0.313 uA (seed 16, 16.35 mV peak to peak on the transistors, 16.23 mV on the model)
    * - offsets from -18.6 to +18.6 mV in 0.55 mV steps and five ties (73 searches), at each of the four ripple levels
-     - every final code is the ideal one. Worst residual 0.576 mV (one LSB) with no ripple, then 0.466, 0.341 and 0.319 mV at 0.5, 1 and 1.5 times the seed's ripple, with tie bands of 0.110, 0.220 and 0.331 mV and 17, 30 and 42 searches ending on a tie
+     - every final code is the ideal one. Worst residual 0.576 mV (one LSB) with no ripple, then 0.393, 0.318 and 0.497 mV at 0.5, 1 and 1.5 times the seed's ripple, with tie bands of 0.167, 0.333 and 0.501 mV and 24, 42 and 61 searches ending on a tie
    * - enable to done
      - at most 186 falling clocks after en (34.75 us), synchroniser included; the longest search of the sweeps took 176
    * - strobes
@@ -1807,19 +1866,25 @@ The cases run at 0, 0.5, 1 and 1.5 times the seed's ripple. Beyond them the marg
    * - no LO
      - done low for 96 us after en, no strobe
    * - LO 10 us late, offset 6.0 mV
-     - done 39.81 us after en (29.81 us after the LO starts, 213 clocks), ideal code; late_lo_cal_time_us (row, at most 50 us)
+     - done 40.75 us after en (30.75 us after the LO starts, 218 clocks), ideal code; late_lo_cal_time_us (row, at most 50 us)
    * - LO lost 1 us into bit 5's votes, back 6 us later
      - done stays low and busy high, the code is back at 100000 4.1 us after the last LO edge, no strobe until the LO returns, and the search run again ends on the ideal code 30.38 us after the restart
    * - LO lost 6.6 us after done, back 6 us later
      - done stays high and the code and strobe do not move
+   * - pd for 5 us after done
+     - done, the code (47) and the strobe unchanged through the power-down and the wake-up
+   * - pd for 5 us during bit 4's votes
+     - busy low and the code at 100000 while pd is high, no strobe; the search after pd ends on the ideal code 32.69 us (175 clocks) after pd falls
+   * - en rising during pd
+     - no search while pd is high; the search after pd ends on the ideal code 32.31 us (173 clocks) after pd falls
    * - ripple_margin (row, at least 1.5)
-     - 6.73: at 6.17 times the seed's ripple the worst search ends 1.31 mV from zero, at 6.73 times 1.44 mV (tie band 1.48 mV)
+     - 4.757: at 4.362 times the seed's ripple the worst search ends 1.383 mV from zero, at 4.757 times 1.575 mV (tie band 1.584 mV). With seed 7's 10.84 mV on the netlist before, the margin was 6.73, which is about the same absolute ripple (73 and 78 mV peak to peak)
    * - reset test (``tests/cal_sar_reset.sv``)
-     - no unknown output after en goes low with every input released from x, none of the 34 flip-flops (sequencer and LO watchdog) toggles after done, and the gated clock stops
+     - no unknown output after en goes low and pd high with every input released from x, none of the 34 flip-flops (sequencer and LO watchdog) toggles after done, also through a power-down, no clock edge passes the clock stop in power-downs with en low, after done and during a search with clk running at its pin, and every flop holds its reset value through the power-down during the search
 
 Each new figure has a slip that moves it: late_lo_cal_time_us grows with a longer wait, with a count of clocks that restarts when the LO appears (about 6 us more) and with longer settling; the vote-length check fails on a vote that ends at 8 agreeing decisions or runs on after 9; logic_current_after_done grows by about 0.24 uA for each flop left on the free clock; and the counts of ``make mixer-counts`` grow with every edge added to the run, a buffer in the clock's path or a faster LO edge. The whole bench took 164 s in the CI run before the calibration's reshaping, beside the other benches, over the 2 min that the CI budget gives it, most of it in the margin search (18 of its 40 ngspice runs); with the shorter searches and en every 39 us it took 116 s by hand on four threads beside three mixer runs, and 112 s in the CI run after the reshaping, within its 2 min. With the planted DAC slip (bit 3 of the trim DAC with its outputs crossed, ``faults/dac_bit3_steering.patch``) on a copy of the project, the fit stops on the DAC's bits and the bench prints failures = 1 beside dac_polarity's miss, so the configuration now holds that patch as a second fault against logic_bench.
 
-When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. The CI run before the calibration's reshaping saw 124 reversals and the one after it 118, the longest 77.6 ps, at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
+When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. The CI run before the calibration's reshaping saw 124 reversals and the one after it 118, the longest 77.6 ps, at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge; the CI run with the power-down and seed 16's ripple saw 134, the longest 86.3 ps. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
 The model's tie band is not the circuit's. The model's ripple is a square wave through the IF pole, sampled at the falling clock edge, while the transistor comparator strobes at the rising one. The circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. ``make model-calibration`` runs the logic bench, then repeats the sweep at the seed's ripple over the whole trim range in 0.1 mV steps with the model that the bench fitted. Its run gave 373 searches, 135 of them ending on a tie, worst residual 0.356 mV inside the trim range and none outside the tie band plus half a step (0.509 mV), with 5 time reversals of at most 21 ps (plotted in ``doc/figures/calibration_residual.png``). Away from ties the residual is one-sided, because a kept bit leaves the output on the positive side.
 
@@ -1831,7 +1896,7 @@ Run time
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 
-``make mixer-counts CORNER=ss`` runs the mixer bench once through signoff and then ``measure/time_split.py`` on its run folder. The script writes a copy of the run's deck (``counts.sp``, which reruns by hand there) that stops every 0.25 us, prints ngspice's own counts (``rusage``) and resumes, and that writes the clock, the LO, the strobe and the decision at every accepted point. The counts between stops are summed over the phases that the run's own waveforms mark: before en, the plan's 32-clock wait from en, each bit's window from the end of the one before to the falling clock edge after its last strobe, and after done. Every accepted point is also given to the last edge within 12 ns before it. The stops do not move the steps: the counted run of the first sequence took 74,824 accepted points, and the plain run 74,737.
+``make mixer-counts CORNER=ss`` runs the mixer bench once through signoff and then ``measure/time_split.py`` on its run folder. The script writes a copy of the run's deck (``counts.sp``, which reruns by hand there) that stops every 0.25 us, prints ngspice's own counts (``rusage``) and resumes, and that writes the clock, the LO, the strobe and the decision at every accepted point. The counts between stops are summed over the phases that the run's own waveforms and timeline mark: before en, the plan's 32-clock wait from en, each bit's window from the end of the one before to the falling clock edge after its last strobe, after done up to the power-down, the power-down, the wake-up up to the carrier, and the carrier with its spectrum window. The counted copy keeps the deck's own control script, so its timeline is placed from done as in the plain run. Every accepted point is also given to the last edge within 12 ns before it. The stops do not move the steps: the counted run of the first sequence took 74,824 accepted points, and the plain run 74,737.
 
 .. list-table:: one mixer run at ss, extracted core, nominal matching, one thread: ngspice's counts by phase (``make mixer-counts CORNER=ss``)
    :header-rows: 1
@@ -1892,6 +1957,80 @@ One mixer run at ss on the extracted core with the reshaped calibration and vote
 
 One mixer run at ss on the extracted core takes 216 s of one thread (``/usr/bin/time signoff sim signoff/gopmix.toml mixer --corner ss --samples 0``, machine otherwise idle, gear integration, including the extraction and the model load), over the budget of 2 min for each of the 63 runs. The first circuit's schematic run took 119 s with damped trapezoidal integration. Gear integration adds about 20% of time points, and the extracted core, whose every finger is its own device (58 transistors in place of 11) with 89 capacitors, adds about 25%. Merging the parallel fingers of the extracted netlist in a copy gave the same gain in about 20% less time, but the configuration simulates signoff's own extraction, so it was not adopted. The KLU solver in place of Sparse 1.3 was tried on a copy of the ss run folder beside an unchanged copy, both on one thread at the same load: 294.9 s against 289.9 s, so it was not adopted either. The run saves only the five nodes that the measurement reads.
 
+The mixer run's timeline
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mixer deck's control script stops the transient when done rises (or 50 us after en, when it does not), places every later event from done's own time by altering the sources' delays, resumes, and stops when the spectrum window ends. It writes the instants it placed to ``timeline.txt``, and ``measure/mixer_post.py`` reads them there and checks done's and pd's crossings in the data against them within 10 ns.
+
+.. list-table:: the mixer run's timeline
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Span
+     - Length
+     - Why
+   * - start-up before en
+     - 3 us
+     - the outputs leave the held-LO operating point (20 mV at ss nominal) with about 0.5 us; 0.005 mV is left at the first untrimmed window
+   * - untrimmed windows, from en
+     - 0.5 to 3.5 us and 3.5 to 6.5 us
+     - three LO periods each, inside the wait and before the first strobe at about 6.75 us; untrimmed_mv is the later one
+   * - done to the trimmed window
+     - 1 us
+     - the last code step settles to 0.01 mV at ss
+   * - trimmed window
+     - 3 us
+     - three LO periods
+   * - power-down
+     - 5 us
+     - powerdown_ua averages the last 2 us
+   * - wake-up, pd falling to the carrier
+     - 10.5 us
+     - the last one-period average centred 10 us after pd falls ends at the carrier's start, so a wake-up over 10 us fails the row
+   * - carrier to the spectrum window
+     - 4 us
+     - the carrier's switch-on through the IF pole dies out
+   * - spectrum window
+     - 10 us
+     - coherent with 100 kHz, 1 MHz and 1.1 MHz
+
+An altered source sets no breakpoints of its own in ngspice, and the control language reads no .param, so the offsets from done are vectors of the control script and en's instant a .param of the deck. The pd line's wire and gates still hold the steps on its edges: the rise crosses vdd/2 1.06 ns after its start in the ss run, where a 2 ns ramp crosses at 1.0 ns.
+
+The two untrimmed windows agree within 0.003 to 0.029 mV at the three corners at nominal matching and within 0.08 mV over tt seeds 1 to 9 (``signoff sim signoff/gopmix.toml mixer --corner tt,ss,ff --samples 20``, stopped after its first 12 runs, extracted core). The difference grows with the offset, about 3% of it, because en's rise turns the comparator's preamplifier on, whose tail's drain step pulls vtail down for about 2 us and with it the pair current that carries the offset; the held state's own residue is under 0.01 mV.
+
+.. list-table:: one mixer run at ss with the power-down, extracted core, nominal matching, one thread: ngspice's counts by phase (``make mixer-counts CORNER=ss``)
+   :header-rows: 1
+
+   * - Phase
+     - Plan's spans: accepted / rejected / iterations
+     - Spans cut to the measurements' needs (kept)
+   * - before en
+     - 3,083 / 493 / 9,082 (4 us)
+     - 2,334 / 372 / 6,890 (3 us)
+   * - wait and bits 5 to 0
+     - 35,194 / 9,652 / 134,403
+     - 35,231 / 9,564 / 134,162
+   * - done to power-down
+     - 4,127 / 677 / 12,507 (5 us)
+     - 3,298 / 548 / 10,118 (4 us)
+   * - power-down (5 us)
+     - 3,306 / 266 / 8,337
+     - 3,301 / 270 / 8,315
+   * - wake-up
+     - 8,415 / 1,300 / 24,842 (11 us)
+     - 8,032 / 1,224 / 23,737 (10.5 us)
+   * - carrier and spectrum window (14 us)
+     - 10,614 / 1,624 / 33,229
+     - 10,636 / 1,636 / 33,327
+   * - whole run
+     - 64,739 / 14,012 / 222,400 (65.9 us)
+     - 62,832 / 13,614 / 216,549 (63.4 us)
+   * - analysis time, beside other runs
+     - 453.5 s
+     - 463.8 s
+
+Done rose 26.88 us after en in both runs, as in the run before the power-down, whose after-done phase took 58,400 iterations for 25.6 us, 8.6 us of it waiting for the latest done that the count allows. After done the run now takes 75,497 iterations for 33.5 us. In power-down an LO edge costs 21 to 26 points (85 to 90 when the LO buffer runs), and the clock's edges at the pin still cost 19 to 23 each, so the power-down costs 1,660 iterations per us against 2,260 in the wake-up. The run with the power-down takes 216,549 iterations, 7% over the 202,271 of the run before it, and mixer_time stays in the pending list with these figures. Each iteration costs more as well: on a quiet machine the first 8 us of the ss run took 22.6 s with the power-down and 19.7 s without it (18,734 and 18,705 iterations, a copy of each run's deck stopped at 8 us), 15% more for eleven more MOS devices (the bias cell's five, the NOR's two and the pd input's kit buffer) on 251. Runs to learn from, an LO-only deck of the LO buffer at ss to 20 us: the NOR input takes 18,697 iterations against 18,640 with the former inverter, and a buffer without its second inverters 17,336, so the NOR adds nothing and the buffer's inner nodes are not where the LO edge's cost lies; the rest of an LO edge's points come from the quad and the IF nodes that it switches.
+
 The time of a whole CI run is recorded with each change as it lands, not in these notes.
 
 Design failures
@@ -1911,6 +2050,9 @@ Tail and bias copies above their ratio
 Resistor below the PCell minimum
    The degeneration resistors were first sized with l=0.62u, below the rhigh minimum of 0.96u. They are now w=6u l=1.11u.
 
+Power-down switch as a transmission gate
+   The first cut of the bias cell's power-down switch was a transmission gate of 2u/0.13u halves, on the assumption that the diode's drain sits 0.5 to 0.65 V up, where neither half alone is well on at ss. The operating point puts it at 0.26 V at tt, so the NMOS half carried the whole 1.011 uA and the PMOS half 9 pA. The switch is one NMOS of 1u/0.5u, whose length keeps the open pin's leakage low in power-down.
+
 In the LO buffer
 ----------------
 
@@ -1921,6 +2063,9 @@ A keeper whose flip stopped a mixer run
    The first clean-clone CI run of the reshaped calibration (``bash .ci/run`` on 6f17f43, empty HOME, the lock beside it, 2607 s on 8 cores) completed 62 of its 63 mixer runs: tt seed 17 stopped with "timestep too small" at 37.5014 us, after done, 1.4 ns into a falling LO edge, and ngspice named node rfp. Every other check passed, the five faults included, but offset_trimmed had no value for that seed, so gopmix gave SIGNOFF FAIL. The stop reruns by hand from the run's own deck at the same time point. Its last accepted point lies at a = 0.28 V, rising, with b1 pushed to 1.203 V and b2 at 0.16 V: the splitter's inverter, its transmission gate and the weak keeper pair between b1 and b2 were in contention, and on this waveform a crosses mid-rail 1.62 ns into a falling LO edge, lon 1.99 ns, lop 2.35 ns and cal_sar's lo_sense 2.50 ns. The step that failed therefore spans the keeper's flip, not the quad or the logic's bridges. The steps before it were 0.2 ns long, because the buffer's inner nodes carry 1 to 2 fF, and every retry down to 6e-21 s failed. The same deck with itl4=40 stopped at the same point, and with itl4=1000 it went through, so Newton does not recover from the failed step within ten iterations; ngspice names the node of the last failed iteration, rfp, a large capacitance behind 10 kOhm, which says nothing of the cause. The solver's options are not the fix. The earlier stops at LO edges (V1 and the stops the review found on other seeds) lay 1.4 ns into falling LO edges too, at the same instant of the buffer.
 
    The keeper pair is removed. It fought both drivers at every edge, and without it the lo_buffer bench (``signoff sim signoff/gopmix.toml lo_buffer``, schematic) gives at tt, ss and ff a crossing of 0.784, 0.771 and 0.816 vdd (0.769, 0.759 and 0.802 with the keeper), a skew of 0.049, 0.051 and 0.062 ns (0.124, 0.088 and 0.068) and 0.093, 0.081 and 0.137 uA (0.117, 0.098 and 0.164), so the block is better on every figure. With the keeper removed, the stopped seed's deck ran through by hand. Whether the circuit's own edges now let every seed and input complete is the subject of the open review cases on stops at LO edges, which a second seed draw and the input tolerances will test; this note records one stop and its mechanism, not a proof that none is left.
+
+Power-down gate that skewed the LO's edges
+   The input inverter became a NOR of lo and pd, first with series PMOS of 1.2u, twice the inverter's 0.6u, for the same rise. The lo_buffer bench at tt gave a skew of 0.152 ns between the delays from the LO's two edges, against 0.049 ns before, and 1.6u and 2u made it worse (0.226 and 0.28 ns). Narrower series devices give a slower rise of a, which the splitter's transmission gate and inverter pass alike: 0.8u gives 0.041 ns and 0.6u 0.047 ns at tt, and the PMOS are 0.8u.
 
 In the trim DAC
 ---------------
@@ -1977,6 +2122,9 @@ Clock tree balanced across the gate
 Flow tool traps
    ``report_power -highest_power_instances`` is not a command of this OpenROAD, so the script writes ``report_power -instances`` to a file. ``report_worst_slack`` has no ``-corner``, so per-corner slack comes from ``report_checks -scenes``. The clock gate, which the kit marks dont_use, passes synthesis and every repair step unchanged when instantiated by name, and the script fails unless exactly one is in the final netlist. strobe is seen as part of the clock network and left as a clock-only output.
 
+Clock stop inside the flops' leakage
+   The logic's power-down row gives cal_sar 0.02 uA, 24 nW at 1.2 V, and the routed block leaks 43.85 nW with nothing switching (see the stock flow's record): its 34 flip-flops alone leak 16.93 nW at the typical library. The clock stop leaves no switching power behind it, so the remaining current is the leakage of the registers that hold the code and of the logic around them, which the kit's one threshold voltage and the flow's settings cannot bring under the row. The row stays pending with three attempts.
+
 In the Verilog-A model
 ----------------------
 
@@ -2018,6 +2166,9 @@ A model typed in from other runs
 
 Error lines that the bench never read
    The first logic bench started ngspice with its own launcher, which looked only at the exit code and at the Icarus image, so "time reversal in Icarus Shim VPI" lines from runs at three times the ripple and more passed unread. Every bench now starts ngspice through ``measure/ngspice.py``, and the logic bench counts the reversals and bounds their length.
+
+Ripple seed that stopped being the worst
+   The logic bench fits its model's LO-rate ripple to one mismatch seed of the model bench's comparison deck (bias, core, load and LO buffer), the largest of seeds 1 to 20 at tt. The kit draws mismatch in instance order, so the power-down's devices at the head of the bias cell gave every later device of that deck a new draw. Seed 7's ripple fell from 10.83 to 5.40 mV peak to peak, and ripple_margin, counted in units of that seed's ripple, rose from 6.73 to 14.67 without any change to the vote. A scan of seeds 1 to 20 with the bench's own fit on the new draw (model bench's header and netlist at tt, extracted core) gave 0.33 to 16.35 mV, the largest at seed 16, then 9.17 (20), 8.98 (14) and 8.22 mV (2). The bench now fits seed 16 (16.35 mV, i_ripple 0.313 uA, 2.7% rms residual) and gives ripple_margin = 4.757 with failures = 0 (``signoff sim signoff/gopmix.toml logic --corner tt``). Any device added ahead of these blocks redraws them again, so the scan must be repeated with each such change.
 
 In simulation and benches
 -------------------------
@@ -2087,3 +2238,6 @@ Extracted mixer run over its time budget
 
 Tool traps
    In a ``.control`` block, ``>`` in a ``let`` line is read as an output redirection and writes a file, so the benches compare with ``gt`` and ``lt``. A vector made by ``let`` belongs to the plot of its run and is gone after a reset. Verilator's -Wall rejects a non-blocking assignment in ``always_latch`` (COMBDLY), so the clock gate's latch uses a blocking one. vlnggen names its library after a .v source and leaves the name empty for .sv sources, so the make rule renames it.
+
+A planted fault that the power-down current could not catch
+   The first planted fault of the power-down left out the pull-up that holds vbp at vdd. On a copy of the project at tt the mixer bench gave 0.0186 uA in power-down, within the 0.08 uA row, because vbp rises by itself as the PMOS reference's diode discharges its gates, and the bleed and DAC currents die within the first microseconds of the 5 us power-down; the wake-up took 7.56 us. The planted fault is now the top level's slip of tying the bias cell's pd pin to vss, which leaves the core and the DAC on (18.4 uA in power-down on a copy at tt) and leaves normal operation as it is.

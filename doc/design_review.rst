@@ -173,12 +173,12 @@ The last column says what has run so far, and whether each run simulated the sch
      - At code 100000 and nominal matching the differential output stays within one step of zero through a power-down, so a wake-up bench at nominal matching cannot fail on it.
      - high
      - The wake-up is measured in the mixer bench on every corner and seed, against that run's own trimmed value.
-     - Not built yet. It comes with the power-down.
+     - The mixer bench holds pd high for 5 us after its trimmed window and prints wake_time_us, from pd falling until ifp - ifn, averaged over each LO period, stays within 0.3 mV of the run's own trimmed value and the common mode within 5 mV, up to 10 us after pd falls; the rows wake_time (nominal) and wake_time_seeds (20 seeds a corner) hold it to 10 us. CI run with the power-down (extracted core): 3.14, 3.36 and 3.02 us at tt, ss and ff at nominal matching, and at most 3.52, 4.32 and 3.06 us over the seeds; the slowest, ss seed 16, is set by its differential output, which swings by about 4 mV while vtail is up and vbp is not. Measurement tests cover a known exponential settling under LO ripple, each criterion setting the time, and a wake-up that never settles.
    * - W10
      - A bench current from a PMOS mirror whose input branch sits on the bench's supply counts the bench current twice and reads 1 uA in power-down.
      - medium
      - The mirror's output device sits on the bench's supply and its input branch on a source of its own.
-     - Built in the two mixer decks, where the ideal source also stopped tt seed 16 at an LO edge (see W14). The other benches and the power-down figures come with the power-down.
+     - Built in the two mixer decks, the only benches that drive pd, where the ideal source also stopped tt seed 16 at an LO edge (see W14). In power-down the bias cell opens the ibias pin, so the mirror's output carries only the pin's leakage: the mixer bench's powerdown_ua reads 0.0086, 0.000095 and 0.463 uA at tt, ss and ff at nominal matching and 0.0079 to 0.0092 uA over the tt seeds (CI run with the power-down, extracted core), and the supply figure after the wake-up is 18.53 uA at tt, as before.
    * - W11
      - The I/Q pair had no power-down for its divider, doubles the bias cell's wake-up slews, and its seeded calibrations would not fit the CI budget.
      - high
@@ -203,7 +203,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The mixer run's time goes to edges that change no state, and the run sets a CI of 55 to 79 min.
      - high
      - Find where the time goes by phase and by event with ngspice's counts, mend it in the circuit's own edges and events and the bench's timeline without removing a real edge or loosening a tolerance, and shorten the calibration.
-     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). The whole CI took 2707 s on 8 cores (3281 s before), over the 30 min aim. mixer_time stays in the pending list with these figures.
+     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). The whole CI took 2707 s on 8 cores (3281 s before), over the 30 min aim. With the power-down and the timeline placed from done, the ss run takes 216,549 iterations, 7% over the run before it (222,400 with the plan's spans), and the whole CI took 3763 s, its 63 mixer runs 250 to 566 s each (median 430 s) with 8 side by side. On the same quiet machine the first 8 us of the ss run took 22.6 s with the power-down and 19.7 s without it for the same iterations, so the eleven added devices cost about 15% per iteration, and the rest of the rise is the machine's speed that day. mixer_time stays in the pending list with these figures.
    * - X2
      - The event-ordering warnings of the logic's co-simulation lie where an LO edge meets a falling clock edge.
      - high
@@ -223,7 +223,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The power-down current left out the logic's clock: with the chip's clock running in power-down and stopped only at the clock gate, the routed cal_sar still draws about 0.135 uA in its clock gate's pin and the free clock's buffers, over the IP's 0.1 uA, while the co-simulated logic draws nothing.
      - high
      - pd stops clk at cal_sar's input in one kit gate that is the clk pin's only load, ahead of the clock gate and every clock buffer. The analog blocks' power-down current (mixer bench, at most 0.08 uA) and the logic's (flow bench, at most 0.02 uA) are two rows.
-     - PENDING_Y2
+     - rtl/clock_stop.sv stops clk with one sg13g2_and2_1 (pd inverted by an sg13g2_inv_1), and the flow bench fails unless the clk port drives that gate alone and the gate drives the clock gate alone. The reset test clocks no flip-flop in power-downs with en low, after done and during a search with clk running at the pin; the planted fault that feeds the clock gate from clk is caught by logic_reset. The mixer bench gives 0.0086 uA for the analog blocks at tt (powerdown_current, met). The flow's power report in the pd state holds no switching power, only leakage: 0.0365 uA for the routed cal_sar after three recorded attempts (the and2 on the stock settings 0.0431 uA, an nor2b 0.1139 uA, the and2 with area-oriented synthesis 0.0365 uA), over the logic's 0.02 uA, because its 34 flip-flops alone leak 0.0141 uA; logic_current_powerdown stands in the pending list. The whole IP draws about 0.045 uA in power-down at tt.
    * - Y3
      - Two cal_sar instances in one ngspice run share the d_cosim shim's record of the outputs, so each hides the other's output changes and the pair's done never rises.
      - high

@@ -313,11 +313,12 @@ def power_down(results):
             "preamplifier carry no current. The LO buffer's input gate takes pd, so lop and lon rest in one state "
             "while the LO pin runs on, and cal_sar's clock is stopped at its pin. The IF outputs rest at vdd "
             "through the loads. The trim code and done keep their values, so no search runs when pd falls.", "",
-            "The mixer bench raises pd 5 us after done, holds it high for 5 us and averages the supply current "
-            "over its last 2 us. The wake-up time runs from pd's fall until ifp - ifn, averaged over one LO "
-            "period, stays within 0.3 mV of the run's own value before power-down and the common mode within "
-            "5 mV of its own, up to the carrier's start 11 us after pd falls. A run that never settles prints "
-            f"those 11 us ({run}, nominal matching and {count} mismatch seeds a corner).", "",
+            "The mixer bench raises pd 4 us after done, right after its trimmed window, holds it high for 5 us "
+            "and averages the supply current over its last 2 us. The wake-up time runs from pd's fall until "
+            "ifp - ifn, averaged over one LO period, stays within 0.3 mV of the run's own value before "
+            "power-down and the common mode within 5 mV of its own, up to the last average that ends at the "
+            "carrier's start, 10.5 us after pd falls. A run that never settles prints those 10.5 us "
+            f"({run}, nominal matching and {count} mismatch seeds a corner).", "",
             "| Figure | tt | ss | ff |", "|---|---|---|---|",
             f"| Supply current in power-down, nominal matching (uA) | {per_corner(results, 'mixer.powerdown_ua')} |",
             f"| Wake-up time, nominal matching (us) | {per_corner(results, 'mixer.wake_time_us')} |",

@@ -12,11 +12,12 @@ Every figure below names the run that made it. Sign-off figures come from the la
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | 18.53 uA at tt after calibration |
 | vss | ground | 0 V | |
-| ibias | input | sinks 1 uA from a source on vdd, pin at 0.258 V at tt | NMOS diode of the bias cell |
+| ibias | input | sinks 1 uA from a source on vdd, pin at 0.260 V at tt | NMOS diode of the bias cell |
 | rfp, rfn | input | common mode 0.6 to 0.7 V, 20 mV peak differential | gates of the input pair, driven through 10 kOhm each |
 | lo | input | 0 to vdd square, 1 MHz, 2 ns edges | inverter input of the LO buffer |
 | clk | input | 0 to vdd square, 16/3 MHz, edges 1/32 LO period after the LO edges | clock input of cal_sar, unbuffered |
 | en | input | 0 or vdd | low holds the trim code at 100000, a rising edge starts the calibration |
+| pd | input | 0 or vdd | high powers the analog blocks down and stops cal_sar's clock, keeping the code and done |
 | ifp, ifn | output | common mode 0.993 / 0.794 / 1.18 V at tt / ss / ff | 2 pF to ground each, the next stage |
 | done | output | 0 or vdd | kit buffer, high once the trim code is final |
 
@@ -46,34 +47,39 @@ Each row of the specification and the project's own rows, with the worst figure 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
 | Whole-circuit conversion gain, typical corner (function_tt) | at least 8 dB | 14.76 dB |  |  | extracted core | met |
-| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 dB | 18.62 dB | 10.51 dB | extracted core | met |
-| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.71 mV | 1.49 mV | 1.51 mV | extracted core | met |
-| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.71 mV | 1.49 mV | 1.51 mV | extracted core | stretch, met |
-| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 3.67 mV | 5.22 mV | 2.35 mV | extracted core | reported |
-| Enable to settled trim code (calibration_time) | at most 50 us | 26.88 us | 26.88 us | 26.88 us | extracted core | met |
-| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 89.68 dB | 85.28 dB | 84.93 dB | extracted core | met |
-| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 28.07 dB | 30.91 dB | 25.05 dB | extracted core | reported |
-| Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.11 nV/rtHz | extracted core | met |
+| Conversion gain, 20 mV peak carrier, calibrated, extracted core (conversion_gain) | at least 8 dB | 14.76 dB | 18.62 dB | 10.50 dB | extracted core | met |
+| Output offset after calibration, 20 mismatch seeds (offset_trimmed, worst of 20 seeds) | at most 8 mV | 1.20 mV | 1.31 mV | 1.58 mV | extracted core | met |
+| Output offset after calibration, stretch limit (offset_trimmed_3mv, worst of 20 seeds) | at most 3 mV | 1.20 mV | 1.31 mV | 1.58 mV | extracted core | stretch, met |
+| Output offset before calibration, reported (offset_untrimmed, worst of 20 seeds) | reported | 4.35 mV | 6.35 mV | 2.67 mV | extracted core | reported |
+| Enable to settled trim code (calibration_time) | at most 50 us | 26.94 us | 26.94 us | 26.94 us | extracted core | met |
+| LO component below the IF tone, nominal matching, extracted core (lo_rejection) | at least 30 dB | 89.71 dB | 83.90 dB | 84.84 dB | extracted core | met |
+| LO component below the IF tone, 20 mismatch seeds, reported (lo_rejection_mismatch, worst of 20 seeds) | reported | 24.53 dB | 27.64 dB | 21.30 dB | extracted core | reported |
+| Input-referred noise at 100 kHz with the 10 kOhm source, estimate from .noise with the quad held in each LO state (input_noise) | at most 80 nV/rtHz | 23.38 nV/rtHz | 20.21 nV/rtHz | 26.12 nV/rtHz | extracted core | met |
 | Supply current, typical corner (supply_current) | at most 36 uA | 18.53 uA |  |  | extracted core | met |
 | Phase margin of the comparator preamplifier's common-mode loop, broken at the load gates, busy high (comparator_stability) | at least 45 deg | 74.04 deg | 79.23 deg | 68.40 deg | schematic | met |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.131 dB | 0.0012 dB | model against extracted core | met |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference (model_agreement) | at most 1 dB | 0.032 dB | 0.131 dB | 0.0013 dB | model against extracted core | met |
 | Failed checks of the self-checking logic bench (logic_bench) | at most 0 | 0 |  |  | RTL in Icarus against the model at tt | met |
 | Unknown outputs after reset in Icarus (logic_reset) | at most 0 | 0 |  |  | RTL alone in Icarus | met |
 | Routing violations after the stock flow (flow_routing) | at most 0 | 0 |  |  | routed layout | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 16.59 ns |  |  | routed layout | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.132 ns |  |  | routed layout | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 ns | 16.58 ns |  |  | routed layout | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 ns | 0.070 ns |  |  | routed layout | met |
 | Every trim DAC bit raises the current into ifn, as the search's sign convention needs (dac_polarity) | at least 1 | 1 | 1 | 1 | schematic | met |
 | Comparator kick memory one strobe later, input-referred, difference between opposite decision histories (comparator_memory) | at most 0.03 mV | 0.00095 mV | 0.00077 mV | 0.0011 mV | schematic | met |
-| LO-rate ripple, in units of the worst tt seed's, at which a search first ends further from zero than the vote's 1.4 mV dead band (ripple_margin) | at least 1.5 | 6.73 |  |  | RTL in Icarus against the model at tt | met |
-| Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.55 dB | model against extracted core | met |
+| LO-rate ripple, in units of the worst tt seed's, at which a search first ends further from zero than the vote's 1.4 mV dead band (ripple_margin) | at least 1.5 | 4.76 |  |  | RTL in Icarus against the model at tt | met |
+| Conversion gain of the Verilog-A model fitted at the corner, against the specification's 8 dB (model_gain) | at least 8 dB | 14.69 dB | 18.50 dB | 10.53 dB | model against extracted core | met |
 | Gilbert core and loads, supply current after done (current_core) | at most 16 uA | 15.89 uA |  |  | extracted core | stretch, met |
 | Bias with the 1 uA bench current, supply current (current_bias) | at most 3 uA | 1.95 uA |  |  | extracted core | stretch, met |
-| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.094 uA |  |  | extracted core | stretch, met |
+| LO buffer at 1 MHz, supply current (current_lo_buffer) | at most 1 uA | 0.095 uA |  |  | extracted core | stretch, met |
 | Trim DAC at code 100000, supply current (current_dac) | at most 0.5 uA | 0.378 uA |  |  | extracted core | stretch, met |
 | Comparator with the preamplifier off and the strobe stopped, supply current (current_comparator) | at most 0.1 uA | 0.00061 uA |  |  | extracted core | stretch, met |
-| Enable to done with the LO starting 10 us after enable, cal_sar against the model (late_lo_calibration_time) | at most 50 us | 39.81 us |  |  | RTL in Icarus against the model at tt | met |
-| cal_sar's current after done at 1.2 V, from the routed layout's power report with the clock gate's enable low (logic_current_after_done) | at most 0.5 uA | 0.135 uA |  |  | routed layout | met |
-| Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 dB | 18.63 dB | 10.55 dB | extracted core | met |
+| Enable to done with the LO starting 10 us after enable, cal_sar against the model (late_lo_calibration_time) | at most 50 us | 40.75 us |  |  | RTL in Icarus against the model at tt | met |
+| cal_sar's current after done at 1.2 V, from the routed layout's power report with the clock gate's enable low (logic_current_after_done) | at most 0.5 uA | 0.238 uA |  |  | routed layout | met |
+| Supply current of the analog blocks in power-down, averaged over the last 2 us of pd in the mixer run (powerdown_current) | at most 0.08 uA | 0.0086 uA |  |  | extracted core | met |
+| Supply current of the analog blocks in power-down at every corner, reported (powerdown_current_corners) | reported | 0.0086 uA | 9.5e-05 uA | 0.463 uA | extracted core | reported |
+| pd falling to the output within 0.3 mV of its trimmed value and 5 mV of its common mode, nominal matching (wake_time) | at most 10 us | 3.14 us | 3.36 us | 3.02 us | extracted core | met |
+| pd falling to the output within 0.3 mV of its trimmed value and 5 mV of its common mode, 20 mismatch seeds (wake_time_seeds, worst of 20 seeds) | at most 10 us | 3.52 us | 4.32 us | 3.06 us | extracted core | met |
+| cal_sar's current in power-down at 1.2 V with clk toggling at its pin, from the routed layout's power report (logic_current_powerdown) | at most 0.02 uA | 0.037 uA |  |  | routed layout | pending |
+| Conversion gain of the extracted Gilbert core with the bias and load schematics, a bench LO and the 2 pF IF loads (core_conversion_gain) | at least 8 dB | 14.72 dB | 18.63 dB | 10.53 dB | extracted core | met |
 
 ## Offset and calibration
 
@@ -81,9 +87,9 @@ The calibration runs with the LO running and the carrier muted, so it nulls what
 
 | Corner | Before, median | Before, worst | After, median | After, worst | Seeds further from zero |
 |---|---|---|---|---|---|
-| tt | 1.40 mV | 3.67 mV | 0.406 mV | 1.71 mV | 3 of 20 |
-| ss | 2.07 mV | 5.22 mV | 0.393 mV | 1.49 mV | 1 of 20 |
-| ff | 0.862 mV | 2.35 mV | 0.346 mV | 1.51 mV | 4 of 20 |
+| tt | 1.31 mV | 4.35 mV | 0.500 mV | 1.20 mV | 3 of 20 |
+| ss | 1.94 mV | 6.35 mV | 0.321 mV | 1.31 mV | 0 of 20 |
+| ff | 0.795 mV | 2.67 mV | 0.807 mV | 1.58 mV | 7 of 20 |
 
 ![Offset before and after calibration](figures/datasheet_offset.png)
 
@@ -96,9 +102,9 @@ After en rises, cal_sar waits 32 clocks with the code at 100000 and, side by sid
 | Bits 4 to 0: settling, then 16 strobes each | 16, 13, 11, 8, 6 + 5 x 16 | 25.1 us |
 | Enable to done | 186 | 34.9 us |
 
-Enable to done measured in the mixer bench: 26.88 us at tt, 26.88 us at ss, 26.88 us at ff.
+Enable to done measured in the mixer bench: 26.94 us at tt, 26.94 us at ss, 26.94 us at ff.
 
-With the LO starting 10 us after en, done rises 34.75 us after en (make crossings mixer_late_lo bench, extracted core, reshaped calibration), and 39.81 us against the model (signoff run of signoff/gopmix.toml, logic bench, tt). The limit of 50 us holds for an LO that starts up to 10 us after en.
+With the LO starting 10 us after en, done rises 34.63 us after en (make crossings mixer_late_lo bench, extracted core, with the power-down), and 40.75 us against the model (signoff run of signoff/gopmix.toml, logic bench, tt). The limit of 50 us holds for an LO that starts up to 10 us after en.
 
 ## Supply current by block
 
@@ -108,11 +114,30 @@ Taken after done at code 100000 with the LO running, from one supply source per 
 |---|---|---|
 | Gilbert core and loads | 15.89 uA | 16 uA |
 | Bias, with the bench current | 1.95 uA | 3 uA |
-| LO buffer at 1 MHz | 0.094 uA | 1 uA |
+| LO buffer at 1 MHz | 0.095 uA | 1 uA |
 | Trim DAC | 0.378 uA | 0.5 uA |
 | Comparator, preamplifier off | 0.00061 uA | 0.1 uA |
-| cal_sar after done, from the flow's power report at the typical library | 0.135 uA | 0.5 uA |
+| cal_sar after done, from the flow's power report at the typical library | 0.238 uA | 0.5 uA |
 | Whole mixer, mixer bench (cal_sar's logic draws nothing in co-simulation) | 18.53 uA | 36 uA limit |
+
+## Power-down
+
+pd high turns every analog current off. The bias cell opens the ibias pin from its diode and pulls vtail to vss and vbp to vdd, so the core's tail and bleed sources, the trim DAC and the comparator's preamplifier carry no current. The LO buffer's input gate takes pd, so lop and lon rest in one state while the LO pin runs on, and cal_sar's clock is stopped at its pin. The IF outputs rest at vdd through the loads. The trim code and done keep their values, so no search runs when pd falls.
+
+The mixer bench raises pd 4 us after done, right after its trimmed window, holds it high for 5 us and averages the supply current over its last 2 us. The wake-up time runs from pd's fall until ifp - ifn, averaged over one LO period, stays within 0.3 mV of the run's own value before power-down and the common mode within 5 mV of its own, up to the last average that ends at the carrier's start, 10.5 us after pd falls. A run that never settles prints those 10.5 us (signoff run of signoff/gopmix.toml, mixer bench, extracted core, nominal matching and 20 mismatch seeds a corner).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Supply current in power-down, nominal matching (uA) | 0.0086 | 9.5e-05 | 0.463 |
+| Wake-up time, nominal matching (us) | 3.14 | 3.36 | 3.02 |
+| Wake-up time of the differential output alone, and of the common mode alone, nominal matching (us) | 1.26, 3.14 | 1.64, 3.36 | 0.640, 3.02 |
+| Wake-up time, worst of 20 seeds (us), and its seed | 3.52, seed 11 | 4.32, seed 16 | 3.06, seed 9 |
+
+cal_sar draws 0.037 uA in power-down with clk running at its pin, from the stock flow's power report of the routed layout at the typical library (flow bench of the same run). The co-simulated logic draws nothing in the mixer bench.
+
+![Outputs through power-down and wake-up](figures/mixer_wake.png)
+
+The plot shows the mixer run at tt of the same run, nominal matching (make plots), with each output averaged over one LO period and the band around its value before power-down.
 
 ## Verilog-A model
 
@@ -120,9 +145,9 @@ veriloga/gopmix.va describes the mixer with the input pair's degenerated transco
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Model conversion gain (dB) | 14.69 | 18.50 | 10.55 |
-| Transistor conversion gain, bias, extracted core, load, LO buffer (dB) | 14.72 | 18.63 | 10.55 |
-| Difference, magnitude (dB) | 0.032 | 0.131 | 0.0012 |
+| Model conversion gain (dB) | 14.69 | 18.50 | 10.53 |
+| Transistor conversion gain, bias, extracted core, load, LO buffer (dB) | 14.72 | 18.63 | 10.53 |
+| Difference, magnitude (dB) | 0.032 | 0.131 | 0.0013 |
 
 ![Model against transistors](figures/model_agreement.png)
 
@@ -149,13 +174,13 @@ cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icaru
 | Failed checks of the logic bench | 0 |
 | Unknown outputs after reset, and sequencer toggles after done | 0 |
 | Fitted load, IF capacitor and DAC step | 48.09 kOhm, 3.30 pF, 5.99 nA |
-| Ripple of mismatch seed 7 on the transistors, and the fitted i_ripple | 10.83 mV peak to peak, 0.207 uA |
-| Tie band of the vote under that ripple | 0.220 mV |
-| Ripple at which a search first leaves the 1.4 mV dead band, relative to the seed's (ripple_margin) | 6.73 |
+| Ripple of mismatch seed 16 on the transistors, and the fitted i_ripple | 16.35 mV peak to peak, 0.313 uA |
+| Tie band of the vote under that ripple | 0.333 mV |
+| Ripple at which a search first leaves the 1.4 mV dead band, relative to the seed's (ripple_margin) | 4.76 |
 | Routing violations | 0 |
-| Worst setup slack | 16.59 ns |
-| Worst hold slack | 0.132 ns |
-| Power after done, typical library | 0.162 uW |
+| Worst setup slack | 16.58 ns |
+| Worst hold slack | 0.070 ns |
+| Power after done, typical library | 0.286 uW |
 
 The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.356 mV from zero (make model-calibration, 373 searches under the ripple of tt seed 7, cal_sar in Icarus against the model fitted at tt).
 
@@ -182,6 +207,6 @@ Spectrum of ifp - ifn over the 10 us window coherent with 100 kHz, 1 MHz and 1.1
 
 ## Layout
 
-The Gilbert core is drawn by layout/gilbert_core.py in common-centroid form with dummies on the quad, and signed off under signoff/gilbert_core.toml (DRC, LVS, extraction and the core bench at every corner). Its area is 4196.1 um2. Core conversion gain on the extracted netlist: 14.72 dB at tt, 18.63 dB at ss, 10.55 dB at ff.
+The Gilbert core is drawn by layout/gilbert_core.py in common-centroid form with dummies on the quad, and signed off under signoff/gilbert_core.toml (DRC, LVS, extraction and the core bench at every corner). Its area is 4196.1 um2. Core conversion gain on the extracted netlist: 14.72 dB at tt, 18.63 dB at ss, 10.53 dB at ff.
 
 ![Layout of the Gilbert core](figures/gilbert_core_layout.png)
