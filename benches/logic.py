@@ -242,7 +242,8 @@ def vote_lengths(trace, start, bursts):
 
     A decision that changes within READ_WINDOW of its falling clock edge can be
     read either way (at an LO edge that meets a falling clock edge, the ripple's
-    peak can put it there), so both readings are allowed.
+    peak can put it there), so both readings are allowed. A pulse that rises and
+    falls inside the window counts too, though the level is the same at both ends.
     """
     base = bisect.bisect_right(trace.clock_falls, start)
     lengths = []
@@ -255,8 +256,9 @@ def vote_lengths(trace, start, bursts):
                 continue
             fall = trace.clock_falls[base + index]
             before = trace.value("decision_d", fall - READ_WINDOW)
-            after = trace.value("decision_d", fall + READ_WINDOW)
-            reads.append(before if before == after else "?")
+            moved = trace.rises("decision_d", fall - READ_WINDOW, fall + READ_WINDOW) or \
+                trace.falls("decision_d", fall - READ_WINDOW, fall + READ_WINDOW)
+            reads.append("?" if moved else before)
         allowed = set()
         for choice in itertools.product("01", repeat=reads.count("?")):
             picks = iter(choice)

@@ -696,6 +696,8 @@ pd high turns every analog current off and keeps the trim code, so a sensor that
 
 When pd falls, the switch closes and the bench current charges vtail first: at ss it is within 2 mV of its value before the power-down 0.52 us after pd falls. vbp follows as the PMOS reference's copy turns on and pulls it down onto the bleed and DAC gates, within 2 mV after 2.79 us. While the tail is up and the bleed is not, the whole pair current flows through the loads, and the output common mode dips from 0.80 V to 0.57 V near 1 us before it recovers with the IF time constant. At ss and nominal matching the differential output is within 0.3 mV of its trimmed value 1.64 us after pd falls and the common mode within 5 mV after 3.36 us, so the common mode sets the wake-up time (a rerun of the ss mixer run at nominal matching with vtail, vbp and the bias cell's nodes saved, extracted core).
 
+Each power-down figure has a slip that moves it. powerdown_ua rises with any current left on in power-down: the bias cell's pd pin tied low at the top level gives 18.4 uA at tt (the planted fault), and the LO buffer's input left as a plain inverter would add about its 0.095 uA of switching (supply bench at tt), which was not run. wake_time_us grows with a slower vbp, such as a weaker PMOS reference or more gate capacitance on the line, and with a larger mismatch seed, whose offset the loads carry alone while the bleed is off; with vbp's pull-up left out, vbp starts from wherever it drifted and the tt run took 7.56 us. current_powerdown_ua rises with any clock edge behind the clock stop (an sg13g2_nor2b_1 as the stop gate gives 0.114 uA, its inner inverter toggling with clk) and with every flop or gate added to the logic. untrimmed_drift_mv grows with a shorter start-up before en.
+
 Records
 =======
 
