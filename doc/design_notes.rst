@@ -1888,7 +1888,7 @@ Each new figure has a slip that moves it: late_lo_cal_time_us grows with a longe
 
 When ngspice rejects a step after Icarus has advanced, the shim prints "time reversal in Icarus Shim VPI" and applies the inputs at Icarus's own later time. The bench counts these and fails a run whose reversal is longer than the bridges' own 100 ps delay. The CI run before the calibration's reshaping saw 124 reversals and the one after it 118, the longest 77.6 ps, at ripple levels of 1.5 and above, where the comparator's decision moves near the clock's falling edge; the CI run with the power-down and seed 16's ripple saw 134, the longest 86.3 ps. Before the bench started ngspice through ``measure/ngspice.py``, its own launcher ignored every error line, and such reversals passed unread in runs at three times the ripple and more.
 
-The model's tie band is not the circuit's. The model's ripple is a square wave through the IF pole, sampled at the falling clock edge, while the transistor comparator strobes at the rising one. The circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. ``make model-calibration`` runs the logic bench, then repeats the sweep at the seed's ripple over the whole trim range in 0.1 mV steps with the model that the bench fitted. Its run gave 373 searches, 135 of them ending on a tie, worst residual 0.356 mV inside the trim range and none outside the tie band plus half a step (0.509 mV), with 5 time reversals of at most 21 ps (plotted in ``doc/figures/calibration_residual.png``). Away from ties the residual is one-sided, because a kept bit leaves the output on the positive side.
+The model's tie band is not the circuit's. The model's ripple is a square wave through the IF pole, sampled at the falling clock edge, while the transistor comparator strobes at the rising one. The circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. ``make model-calibration`` runs the logic bench, then repeats the sweep at the seed's ripple over the whole trim range in 0.1 mV steps with the model that the bench fitted. Its run on the netlist before the power-down gave 373 searches under seed 7's ripple, 135 of them ending on a tie, worst residual 0.356 mV inside the trim range and none outside the tie band plus half a step (0.509 mV), with 5 time reversals of at most 21 ps. On the netlist with the power-down, under seed 16's ripple (16.23 mV peak to peak on the model), it gave 373 searches, 206 ending on a tie, worst residual 0.340 mV and none outside the tie band plus half a step (0.621 mV), with 10 time reversals of at most 52 ps and failures = 0 (plotted in ``doc/figures/calibration_residual.png``); its first sweep counted one failure, which the design failures describe. Away from ties the residual is one-sided, because a kept bit leaves the output on the positive side.
 
 The sequencer's registers are one packed struct with a single idle value, which the reset and the restart after a lost LO both load. The old mixer bench's search (``benches/cal_sar.sp``, Verilator) printed the same figures before and after, and the two modules side by side in Icarus over 50 ms of random inputs (293 searches, 21 restarts) gave no output mismatch. Yosys keeps the same 34 flip-flops.
 
@@ -2171,6 +2171,9 @@ Error lines that the bench never read
 
 Ripple seed that stopped being the worst
    The logic bench fits its model's LO-rate ripple to one mismatch seed of the model bench's comparison deck (bias, core, load and LO buffer), the largest of seeds 1 to 20 at tt. The kit draws mismatch in instance order, so the power-down's devices at the head of the bias cell gave every later device of that deck a new draw. Seed 7's ripple fell from 10.83 to 5.40 mV peak to peak, and ripple_margin, counted in units of that seed's ripple, rose from 6.73 to 14.67 without any change to the vote. A scan of seeds 1 to 20 with the bench's own fit on the new draw (model bench's header and netlist at tt, extracted core) gave 0.33 to 16.35 mV, the largest at seed 16, then 9.17 (20), 8.98 (14) and 8.22 mV (2). The bench now fits seed 16 (16.35 mV, i_ripple 0.313 uA, 2.7% rms residual) and gives ripple_margin = 4.757 with failures = 0 (``signoff sim signoff/gopmix.toml logic --corner tt``). Any device added ahead of these blocks redraws them again, so the scan must be repeated with each such change.
+
+Decision pulse inside the read window
+   The sweep of ``make model-calibration`` on the netlist with the power-down counted one failure: at +17.05 mV and the seed's ripple, a vote ran 10 strobes where the bench read nine 0 decisions and its rule ends a vote at 9. The falling clock edge of the ninth strobe fell 1.1 ns after an LO edge (at 3488.0011 us), and the model's continuous comparator answered the ripple's step with a decision pulse of 0.56 ns, from 0.42 ns before the edge to 0.14 ns after it. cal_sar read the 1, while the bench read 0 at both ends of its ±0.5 ns window and took the decision as certain. The bench allows either reading of a decision that changes inside the window, and now counts a pulse that rises and falls there as such a change; the same sweep then gave failures = 0. The vote and the logic are unchanged.
 
 In simulation and benches
 -------------------------

@@ -182,7 +182,7 @@ cal_sar is synthesisable SystemVerilog. Its self-checking bench runs it in Icaru
 | Worst hold slack | 0.070 ns |
 | Power after done, typical library | 0.286 uW |
 
-The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.356 mV from zero (make model-calibration, 373 searches under the ripple of tt seed 7, cal_sar in Icarus against the model fitted at tt).
+The tie band is that of the model, whose ripple is a square wave through the IF pole sampled at the falling clock edge. The transistor comparator strobes half a clock earlier on a ripple of another shape, so the circuit's band is bounded by the ripple's slope times T/32, about 1.1 mV at tt. Over the whole trim range in 0.1 mV steps the search ends at most 0.340 mV from zero (make model-calibration, 373 searches under the ripple of tt seed 16, cal_sar in Icarus against the model fitted at tt with the power-down).
 
 ![Residual after calibration over the trim range, model](figures/calibration_residual.png)
 
