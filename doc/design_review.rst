@@ -53,7 +53,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The outputs start at the held-state offset and settle with a 0.72 us time constant, so an untrimmed average over the first 4 us reads 5 mV high. A spectrum window starting at carrier switch-on puts -30 dB in the 1 MHz bin with no LO leakage at all.
      - medium
      - The untrimmed window starts 7 us after t = 0, and the spectrum window starts 4 us after the carrier is switched on.
-     - Measurement tests: a tone switched on 4 us before the window through a 0.71 us pole leaves the 1 MHz bin below -70 dB, and one switched on inside the window does not. Run in CI. The comparison of two untrimmed windows at ss has not run.
+     - Measurement tests: a tone switched on 4 us before the window through a 0.71 us pole leaves the 1 MHz bin below -70 dB, and one switched on inside the window does not. Run in CI. The mixer bench prints the untrimmed offset over two windows of three LO periods inside the first wait, 0.5 and 3.5 us after en, with en 3 us after the start: in the CI run with the power-down they differ by at most 0.076, 0.192 and 0.052 mV at tt, ss and ff over 21 runs each, the largest on ss seed 13 (6.35 mV), where about 0.2 mV of the held state's decay is left at the early window and en's rise moves the offset for about 2.5 us; the later window, which untrimmed_mv reports, starts 6.5 us after the operating point with under 0.01 mV left.
    * - R9
      - In weak inversion the source transconductance is n times gm, and gm/ID at a real inversion level is about 0.92 of the weak-inversion limit. Sizing without both leaves under 1 dB of margin at ff.
      - medium
