@@ -203,7 +203,7 @@ The last column says what has run so far, and whether each run simulated the sch
      - The mixer run's time goes to edges that change no state, and the run sets a CI of 55 to 79 min.
      - high
      - Find where the time goes by phase and by event with ngspice's counts, mend it in the circuit's own edges and events and the bench's timeline without removing a real edge or loosening a tolerance, and shorten the calibration.
-     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). The whole CI took 2707 s on 8 cores (3281 s before), over the 30 min aim. With the power-down and the timeline placed from done, the ss run takes 216,549 iterations, 7% over the run before it (222,400 with the plan's spans), and the whole CI took 3763 s, its 63 mixer runs 250 to 566 s each (median 430 s) with 8 side by side. On the same quiet machine the first 8 us of the ss run took 22.6 s with the power-down and 19.7 s without it for the same iterations, so the eleven added devices cost about 15% per iteration, and the rest of the rise is the machine's speed that day. mixer_time stays in the pending list with these figures.
+     - ``make mixer-counts CORNER=ss`` (``measure/time_split.py``) splits one ss run on the extracted core by phase and by event, recorded in the design notes before and after each of three attempts: the reshaped calibration, the bench's sources and bridges (not kept), and votes that end at 9 agreeing decisions. The run went from 275,709 to 200,622 iterations (one ss run alone: 260.8 s against 390.9 s for the first sequence the same day, against 2 min). The whole CI took 2707 s on 8 cores (3281 s before), over the 30 min aim. With the power-down and the timeline placed from done, the ss run takes 216,549 iterations, 7% over the run before it (222,400 with the plan's spans), and the whole CI took 3763 s, its 63 mixer runs 250 to 566 s each (median 430 s) with 8 side by side, and 2790 s (165 to 383 s, median 292 s) in a second run of the same circuit later the same day. On the same quiet machine the first 8 us of the ss run took 22.6 s with the power-down and 19.7 s without it for the same iterations, so the eleven added devices cost about 15% per iteration, and the rest of the rise is the machine's speed that day. mixer_time stays in the pending list with these figures.
    * - X2
      - The event-ordering warnings of the logic's co-simulation lie where an LO edge meets a falling clock edge.
      - high
