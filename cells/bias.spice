@@ -18,12 +18,13 @@ cwire_pdb pdb vss 1.5f
 * open pin and carries only leakage. The diode's drain sits near 0.26 V at tt,
 * so an nmos alone is well on, and 1u/0.5u drops a few mV at 1 uA while its
 * length keeps the leakage from the open pin low.
+* pdb for the switch and the vbp pull, near minimum, it switches only with pd
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xswitch ibias pdb diode vss sg13_lv_nmos w=1u l=0.5u
 * The pulls hold vtail and vbp at their rails while the diodes carry nothing.
-* Long and narrow, so that their leakage in normal operation stays under
-* 0.1 nA, against the microamps of the lines they pull.
+* Long and narrow, so that their leakage in normal operation stays near
+* 0.05 nA at tt, against the microamps of the lines they pull.
 xpullt vtail pd vss vss sg13_lv_nmos w=0.3u l=1u
 xpullb vbp pdb vdd vdd sg13_lv_pmos w=0.3u l=1u
 

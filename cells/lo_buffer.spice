@@ -22,6 +22,7 @@ cwire_c2 c2 vss 1f
 xi0pd i0 pd vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xi0p a lo i0 vdd sg13_lv_pmos w=0.8u l=0.13u
 xi0n a lo vss vss sg13_lv_nmos w=0.3u l=0.13u
+* pd's nmos as the lo's, since it only holds a low in power-down
 xi0npd a pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * splitter
